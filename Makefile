@@ -33,38 +33,38 @@ signoff: setup
 	signoff run $(CONFIG)
 
 # The benches that answer the design review, at tt; their printed figures are
-# recorded in docs/results/ (failures too). cal_steps has a row (trim_sign):
+# recorded in doc/results/ (failures too). cal_steps has a row (trim_sign):
 # its figures at every corner are taken from the whole sign-off run.
 review: setup
-	@mkdir -p docs/results
+	@mkdir -p doc/results
 	@for b in $(REVIEW_BENCHES); do \
 	  echo "== $$b"; \
-	  signoff sim $(CONFIG) $$b --corner tt > docs/results/$$b.tt.txt 2>&1; \
-	  echo "exit $$?" >> docs/results/$$b.tt.txt; cat docs/results/$$b.tt.txt; \
+	  signoff sim $(CONFIG) $$b --corner tt > doc/results/$$b.tt.txt 2>&1; \
+	  echo "exit $$?" >> doc/results/$$b.tt.txt; cat doc/results/$$b.tt.txt; \
 	done
 
 # R2's sweep at the low corner, with the supply 50 mV under its minimum.
 review-ron: setup
-	@mkdir -p docs/results
-	signoff sim $(CONFIG) sw_ron --corner ss_cold --at vdd=1.57 > docs/results/sw_ron.ss_cold_1v57.txt 2>&1; \
-	  echo "exit $$?" >> docs/results/sw_ron.ss_cold_1v57.txt; cat docs/results/sw_ron.ss_cold_1v57.txt
+	@mkdir -p doc/results
+	signoff sim $(CONFIG) sw_ron --corner ss_cold --at vdd=1.57 > doc/results/sw_ron.ss_cold_1v57.txt 2>&1; \
+	  echo "exit $$?" >> doc/results/sw_ron.ss_cold_1v57.txt; cat doc/results/sw_ron.ss_cold_1v57.txt
 
 # The review benches that the design review asks for at the other corners:
 # the comparator's margin (R8), the clock timing, the trim table's step and
 # reach (R4, R7) and the switches' on-resistance (R2), at ss_cold, ss_hot and
-# ff_hot; each bench's printout goes to docs/results/BENCH.corners.txt.
+# ff_hot; each bench's printout goes to doc/results/BENCH.corners.txt.
 CORNER_BENCHES := comp_margin clk_timing trim_table sw_ron
 review-corners: setup
-	@mkdir -p docs/results
+	@mkdir -p doc/results
 	@for b in $(CORNER_BENCHES); do \
 	  echo "== $$b"; \
-	  signoff sim $(CONFIG) $$b --corner ss_cold,ss_hot,ff_hot -j 3 --out build/signoff/review.$$b > docs/results/$$b.corners.txt 2>&1; \
-	  echo "exit $$?" >> docs/results/$$b.corners.txt; cat docs/results/$$b.corners.txt; \
+	  signoff sim $(CONFIG) $$b --corner ss_cold,ss_hot,ff_hot -j 3 --out build/signoff/review.$$b > doc/results/$$b.corners.txt 2>&1; \
+	  echo "exit $$?" >> doc/results/$$b.corners.txt; cat doc/results/$$b.corners.txt; \
 	done
 
-# The waveform of mod_quiet at tt (vo, vcm, q, the clocks) as docs/plots/mod_quiet_tt.png
+# The waveform of mod_quiet at tt (vo, vcm, q, the clocks) as doc/plots/mod_quiet_tt.png
 plot: count
-	$(PY) scripts/plot_mod_quiet.py build/signoff/inuso.sim.mod_quiet/spec/mod_quiet/tt/mod_wave.txt docs/plots/mod_quiet_tt.png
+	$(PY) scripts/plot_mod_quiet.py build/signoff/inuso.sim.mod_quiet/spec/mod_quiet/tt/mod_wave.txt doc/plots/mod_quiet_tt.png
 
 clean:
 	rm -rf build

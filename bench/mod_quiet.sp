@@ -12,7 +12,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata mod_q.txt v(clk) v(rst_n) v(q)
-* the waveform for docs/plots (tt only; scripts/plot_mod_quiet.py)
+* the waveform for doc/plots (tt only; scripts/plot_mod_quiet.py)
 wrdata mod_wave.txt v(clk) v(rst_n) v(q) v(vcm) v(xdut.vo) v(xdut.sum) v(xdut.p1) v(xdut.p2)
 * quit here: in batch mode ngspice would otherwise run the analysis again
 quit

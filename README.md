@@ -66,15 +66,15 @@ signoff/inuso.toml` (the review figures below the table: by
 | model_match, sndr | ≤ 1 count; ≥ 78 dB (stretch) | not built | | | | model |
 | cal_clocks, cal_bench, cal_reset, slack, route_drc | see the specification | not built | | | | cal_logic, cal_reset, cal_flow |
 
-Design-review benches at tt (schematic; printouts in docs/results/): the trim
+Design-review benches at tt (schematic; printouts in doc/results/): the trim
 table's slope is +0.509 mV per code with DNL 0.0065 step and a reach of
 −8.16 to +7.63 mV (trim_table); on the transistor integrator a positive code
 raises the effective input by 0.52 mV per code, and calibration mode reads
 0.27 mV above normal mode, against 0.1 mV in the residual budget, an open
 item (cal_steps); every switch is below 1.8 kΩ at tt and 4.2 kΩ at ss_cold
-and 1.57 V (sw_ron). docs/review.md has the whole review table.
+and 1.57 V (sw_ron). doc/review.md has the whole review table.
 
-![mod_quiet at tt](docs/plots/mod_quiet_tt.png)
+![mod_quiet at tt](doc/plots/mod_quiet_tt.png)
 
 *mod_quiet, tt, schematic: vo stays bounded while q's density follows V_in
 (48 ones in 128 clocks at 0.45 V of 1.2 V); below, the clocks and phases
@@ -93,8 +93,8 @@ signed off; SIGNOFF OPEN means that what failed is listed in signoff/pending.
     make test                         # the project's own tests (measurements, netlist rules)
     make sim BENCH=int_step CORNER=ss_hot   # one bench at one corner
     make signoff                      # the whole sign-off, as CI runs it
-    make review review-corners review-ron   # the design-review benches, into docs/results/
-    make plot                         # docs/plots/mod_quiet_tt.png
+    make review review-corners review-ron   # the design-review benches, into doc/results/
+    make plot                         # doc/plots/mod_quiet_tt.png
 
 CI (.ci/run) installs what it uses, runs `make test`, runs `signoff run` on
 each configuration in signoff/ and prints signoff/pending.
@@ -108,5 +108,5 @@ each configuration in signoff/ and prints signoff/pending.
 - scripts/measure.py: the count of ones and the settling time, from the
   decks' tables (tests/test_measure.py).
 - signoff/: the configuration, the locked limits (an exact copy) and pending.
-- docs/: review.md (the design-review table), design-notes.md (each design
+- doc/: review.md (the design-review table), design-notes.md (each design
   failure, its cause and fix), results/ (review benches' printouts), plots/.

@@ -5,7 +5,7 @@ design review's own numbering) and each case of the second review of the
 plan (S1, S2), with the bench or test that shows it and its result so far.
 Every figure is from `signoff sim` of the named bench on the schematic (the
 blocks' SPICE netlists with junction areas and estimated wire loads); the
-printouts are in docs/results/ (BENCH.tt.txt at tt, BENCH.corners.txt at
+printouts are in doc/results/ (BENCH.tt.txt at tt, BENCH.corners.txt at
 ss_cold, ss_hot and ff_hot; cal_steps.signoff.txt, cal_steps's figures at
 every corner from the whole `signoff run`). Rows of the specification are in README.md.
 
