@@ -54,12 +54,4 @@ XCC5 cz out sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 XCC6 cz out sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 XCC7 cz out sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 XCC8 cz out sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-* estimated wire load: tail (pair sources, common centroid)
-CWTAIL tail vss 5f
-* estimated wire load: cz (R_z to the C_c array)
-CWCZ cz vss 3f
-* estimated wire load: x1 (mirror, M6 gate, R_z, trim)
-CWX1 x1 vss 5f
-* estimated wire load: x2 (mirror diode, trim)
-CWX2 x2 vss 5f
 .ends inuso_amp

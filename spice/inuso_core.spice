@@ -1,5 +1,6 @@
 * inuso_core: the integrator amplifier with its trim DAC, the cell that is
-* drawn. Hand-written.
+* drawn (layout/inuso_core.py). Hand-written. Its wiring comes from the
+* extraction, so neither block carries estimated wire loads.
 * Ports: inp, inn, out (amplifier), trim0..trim4 (trim code, two's
 * complement, trim4 the sign), vbn (bias), vdd, vss.
 .include inuso_amp.spice

@@ -87,19 +87,6 @@ def netlist():
     for b in range(5):
         out.append(mos(f"XIP{b}", f"tb{b}", f"trim{b}", "vdd", "vdd", PFET, 0.84, 0.15))
         out.append(mos(f"XIN{b}", f"tb{b}", f"trim{b}", "vss", "vss", NFET, 0.42, 0.15))
-    out.append("* estimated wire load: vbpt spans the unit array (about 100 um)")
-    out.append("CWVBPT vbpt vss 5f")
-    out.append("* estimated wire load: the reference stack's inner nodes (abutted devices)")
-    for i in range(1, 8):
-        out.append(f"CWNS{i} ns{i} vss 1f")
-    out.append("* estimated wire load: the bit nodes (unit drains to their two switches)")
-    for b, c in enumerate([1, 2, 2, 3, 4]):
-        out.append(f"CWN{b} n{b} vss {c}f")
-    out.append("* estimated wire load: the fixed unit's drain")
-    out.append("CWNF nf vss 1f")
-    out.append("* estimated wire load: the inverted bit lines to their switches")
-    for b in range(5):
-        out.append(f"CWTB{b} tb{b} vss 2f")
     out.append(".ends inuso_trim")
     return "\n".join(out) + "\n"
 

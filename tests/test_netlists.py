@@ -76,7 +76,11 @@ def test_devices_and_instances(name):
             assert not keys & {"m", "mult"}, f"{name}: {words[0]} has m= on a subcircuit of the project's own"
 
 
-@pytest.mark.parametrize("name", [n for n in PORTS if n not in ("inuso_core", "inuso_mod")])
+# Drawn blocks carry no wire loads: their extraction gives the wiring, and LVS refuses ideal elements.
+DRAWN = {"inuso_amp", "inuso_trim", "inuso_core"}
+
+
+@pytest.mark.parametrize("name", [n for n in PORTS if n not in DRAWN | {"inuso_mod"}])
 def test_every_internal_net_has_a_wire_load(name):
     ports, elements = ALL[name]
     nets, loaded = {}, set()
