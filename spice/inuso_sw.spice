@@ -179,6 +179,25 @@ XNRST rst_n p1b arst vdd vss inuso_sw_nor2
 XIRST arst arstb vdd vss inuso_sw_inv
 XBRST vo grst arst arstb vdd vss inuso_sw_bst
 
+* ---- vin decoupling: 8 MIM units, 1 pF from the vin pin to vss. When rp
+* opens at the end of phase 1, the vcm switch's channel charge splits between
+* vcm and rp by the impedance behind each side, and behind rp (through C_s)
+* sit the left plates. Without this capacitor they reached a stiff node
+* only through the user's source (1 kOhm in the bench) in normal mode, but
+* through the vref and ground switches in calibration mode, so rp kept
+* 0.038 fC more in calibration mode (0.15 mV at the input, tt). With 1 pF
+* the vin node is stiff at the 0.3 ns edge in both modes and rp's charge
+* differs by 0.007 fC. It settles from the 150 mV kick of C_s in a few ns
+* through 1 kOhm.
+XCV1 vin vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCV2 vin vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCV3 vin vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCV4 vin vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCV5 vin vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCV6 vin vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCV7 vin vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCV8 vin vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+
 * ---- left-plate switches (delayed phases)
 * vin switches: 1/0.15 um each, <= 2 kOhm over 0..1.2 V at ss_cold, 1.57 V;
 * one boost driver serves both (same gate, same source vin)
