@@ -8,7 +8,7 @@ BENCH ?= mod_quiet
 CORNER ?= tt
 REVIEW_BENCHES := bias_copy sw_ron clk_timing comp_margin trim_table
 
-.PHONY: all count test sim signoff review review-ron review-corners plot setup clean
+.PHONY: all count test sim signoff review review-ron review-corners cal-steps cal-mc-setting plot setup gds clean
 
 all: count
 
@@ -17,7 +17,7 @@ setup:
 
 # The main job: the whole modulator on transistors at tt, 128 clocks at
 # V_in = 0.45 V with trim code 0; prints the count of ones and the current.
-count: setup
+count: setup gds
 	signoff sim $(CONFIG) mod_quiet --corner tt
 
 # The project's own tests: its measurement code and its netlists' rules.
@@ -25,17 +25,16 @@ test: setup
 	$(PY) -m pytest -q tests
 
 # One bench at one corner: make sim BENCH=amp_loop CORNER=ss_hot
-sim: setup
+sim: setup gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The whole sign-off, as CI runs it.
-signoff: setup
+signoff: setup gds
 	signoff run $(CONFIG)
 
 # The benches that answer the design review, at tt; their printed figures are
-# recorded in doc/results/ (failures too). cal_steps has a row (trim_sign):
-# its figures at every corner are taken from the whole sign-off run.
-review: setup
+# recorded in doc/results/ (failures too).
+review: setup gds
 	@mkdir -p doc/results
 	@for b in $(REVIEW_BENCHES); do \
 	  echo "== $$b"; \
@@ -44,7 +43,7 @@ review: setup
 	done
 
 # R2's sweep at the low corner, with the supply 50 mV under its minimum.
-review-ron: setup
+review-ron: setup gds
 	@mkdir -p doc/results
 	signoff sim $(CONFIG) sw_ron --corner ss_cold --at vdd=1.57 > doc/results/sw_ron.ss_cold_1v57.txt 2>&1; \
 	  echo "exit $$?" >> doc/results/sw_ron.ss_cold_1v57.txt; cat doc/results/sw_ron.ss_cold_1v57.txt
@@ -54,7 +53,7 @@ review-ron: setup
 # reach (R4, R7) and the switches' on-resistance (R2), at ss_cold, ss_hot and
 # ff_hot; each bench's printout goes to doc/results/BENCH.corners.txt.
 CORNER_BENCHES := comp_margin clk_timing trim_table sw_ron
-review-corners: setup
+review-corners: setup gds
 	@mkdir -p doc/results
 	@for b in $(CORNER_BENCHES); do \
 	  echo "== $$b"; \
@@ -62,9 +61,64 @@ review-corners: setup
 	  echo "exit $$?" >> doc/results/$$b.corners.txt; cat doc/results/$$b.corners.txt; \
 	done
 
+.PHONY: crossings ripple-sweep
+
+# Each block's shortest bench at the crossings, printouts and verdicts in doc/results/crossings.txt (failures too)
+CROSS_CONFIG := bench/crossings.toml
+CROSS_CORNERS := ss_cold_hv,ff_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot_lowrc,ff_hot_highrc
+CROSS_BENCHES := bias_copy clk_timing sw_ron comp_margin trim_table amp_gain amp_loop amp_psrr int_step
+crossings: setup gds
+	@mkdir -p doc/results
+	@: > doc/results/crossings.txt
+	@for b in $(CROSS_BENCHES); do \
+	  echo "== $$b" | tee -a doc/results/crossings.txt; \
+	  /usr/bin/time -f "cpu $$b: %U s user, %S s system, %e s wall (-j 2)" \
+	    signoff sim $(CROSS_CONFIG) $$b --corner $(CROSS_CORNERS) -j 2 --out build/crossings/$$b >> doc/results/crossings.txt 2>&1; \
+	  echo "exit $$?" >> doc/results/crossings.txt; \
+	done; cat doc/results/crossings.txt
+
+# R3: mod_ripple with the square's edges delayed across the clock period (tt: 8 phases, ss_hot: 4), into doc/results/ripple_sweep.txt
+RIPPLE_TT := 0,25n,50n,75n,100n,125n,150n,175n
+RIPPLE_SS_HOT := 0,50n,100n,150n
+ripple-sweep: setup gds
+	@mkdir -p doc/results
+	@: > doc/results/ripple_sweep.txt
+	@for run in tt:$(RIPPLE_TT) ss_hot:$(RIPPLE_SS_HOT); do \
+	  corner=$${run%%:*}; \
+	  /usr/bin/time -f "cpu $$corner: %U s user, %S s system, %e s wall (-j 4)" \
+	    signoff sim $(CONFIG) mod_ripple --corner $$corner --at ripple_delay=$${run#*:} -j 4 --out build/ripple-sweep/$$corner >> doc/results/ripple_sweep.txt 2>&1; \
+	  echo "exit $$?" >> doc/results/ripple_sweep.txt; \
+	done; cat doc/results/ripple_sweep.txt
+
+# The integrator's steps in normal and calibration mode and at codes +15 and
+# -16, at the four corners (about 20 CPU-min a corner), into
+# doc/results/cal_steps.corners.txt: the mode difference and the trim sign on
+# the transistor loop without mismatch, at the accurate setting.
+cal-steps: setup gds
+	@mkdir -p doc/results
+	signoff sim $(CONFIG) cal_steps --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/cal-steps > doc/results/cal_steps.corners.txt 2>&1; \
+	  echo "exit $$?" >> doc/results/cal_steps.corners.txt; cat doc/results/cal_steps.corners.txt
+
 # The waveform of mod_quiet at tt (vo, vcm, q, the clocks) as doc/plots/mod_quiet_tt.png
 plot: count
 	$(PY) scripts/plot_mod_quiet.py build/signoff/inuso.sim.mod_quiet/spec/mod_quiet/tt/mod_wave.txt doc/plots/mod_quiet_tt.png
+
+# cal_mc's transient at its chosen integration setting against the accurate
+# one (0.1 ns, reltol 1e-4, chgtol 1e-16 throughout), nominal models, at every
+# corner: both settings' figures, their differences against 0.03 mV and the
+# CPU seconds of each go to doc/results/cal_mc_setting.txt.
+cal-mc-setting: setup gds
+	@mkdir -p doc/results build/signoff
+	@signoff sim $(CONFIG) cal_mc_setting --corner tt,ss_cold,ss_hot,ff_hot -j 3 \
+	  --out build/signoff/cal_mc_setting > build/signoff/cal_mc_setting.txt 2>&1; status=$$?; \
+	{ echo "Written by make cal-mc-setting: scripts/cal_mc.py --setting-check through signoff sim, nominal models, the core extracted."; \
+	  cat build/signoff/cal_mc_setting.txt; \
+	  for c in tt ss_cold ss_hot ff_hot; do echo "== $$c"; cat build/signoff/cal_mc_setting/spec/cal_mc_setting/$$c/command.log; done; \
+	  echo "exit $$status"; } > doc/results/cal_mc_setting.txt; cat doc/results/cal_mc_setting.txt
+
+# The drawn core (inuso_core): build/gds/inuso_core.gds and doc/plots/inuso_core_layout.png
+gds:
+	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/inuso_core.py
 
 clean:
 	rm -rf build

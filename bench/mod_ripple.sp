@@ -3,7 +3,9 @@ mod_ripple: inuso_mod, 128 clocks after reset, V_in = 0.45 V, trim code 0, 50 mV
 * edges, as the SoC's logic loads it (design-review finding R3). Prints ones.
 .include ../spice/inuso_mod.spice
 .param vdd=1.8 vref=1.2 vcm=0.9 ibias=10u fclk=5meg
-VSUP vsup 0 PULSE({vdd} {vdd-0.05} 0 1n 1n {0.5/fclk-1n} {1/fclk})
+* ripple_delay: both edges of the square this much after the clk edges
+.param ripple_delay=0
+VSUP vsup 0 PULSE({vdd} {vdd-0.05} {ripple_delay} 1n 1n {0.5/fclk-1n} {1/fclk})
 .include mod_bench.inc
 .save v(clk) v(rst_n) v(q) i(vsup)
 .control

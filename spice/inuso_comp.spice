@@ -2,11 +2,11 @@
 * q = 1 when vo > vcm, decided early in phase 1 and put out at the end of it.
 *
 * 1. Preamp: an nmos pair (vo, vcm) on a 10 uA tail copied from vbn, with
-*    pfet diode loads in strong inversion: gain about 5, so 1 mV reaches the
-*    latch as about 5 mV, and the latch's kick is isolated from vo and vcm
-*    (it only reaches them through the pair's small C_gd). Its outputs sit
-*    at vdd - V_SG(load), 0.5 to 1 V over corners, which is why the latch
-*    has pfet inputs.
+*    pfet diode loads and a weaker cross-coupled pfet pair beside them: gain
+*    about 5, so 1 mV reaches the latch as about 5 mV, and the latch's kick
+*    is isolated from vo and vcm (it only reaches them through the pair's
+*    small C_gd). Its outputs sit at vdd - V_SG(load), 0.35 (sf, -40 C,
+*    1.62 V) to 0.95 V (ff_hot), which is why the latch has pfet inputs.
 * 2. Latch: a StrongARM with a pfet tail and pfet inputs, strobed by
 *    sb = NAND(p1, clk): it decides while p1 and clk are both high (from D
 *    after the rising clk edge to the falling clk edge, 20 to 60 ns) and
@@ -29,9 +29,16 @@ XPT tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.5
 * tail's headroom at ss_cold); L = 0.5 keeps its gate, and so the kick, small
 XP1 pa vo tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 pb vcm tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* loads: diode pfets W/L = 1/1 in strong inversion (gm about 1/5 of the pair's)
-XPL1 pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPL2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* loads: diode pfets W/L = 4/1 with a cross-coupled pair of 2/1 beside them.
+* A 1/1 diode alone needed V_SG = 1.43 V at sf, -40 C, 1.62 V, which left
+* the pair 34 mV of V_DS and a gain of 0.5. The wide loads keep the pair
+* >= 0.17 V in saturation there, and the cross pair, half their width at
+* the same V_SG, cancels half of their differential gm (gain 4.8 to 5.8
+* over the corners, with no hysteresis at a ratio of 1/2).
+XPL1 pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPL2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPX1 pa pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPX2 pb pa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- strobe: sb = NAND(p1, clk), low while the latch decides
 XSN1 sb p1 sx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26

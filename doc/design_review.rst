@@ -1,0 +1,243 @@
+INUSO design review
+===================
+
+The architecture was reviewed twice before design work: a first round on
+the plan (R1 to R11), a second on its mismatch, layout and fault plan (R12
+to R17), and two cases on the first transistor cut (S1, S2). Each row gives
+the failing case as the review found it, its severity, the fix, the run that
+covers it and its result. Every figure names its bench, corner and netlist;
+"extracted" means the drawn core (inuso_core) from its layout with the other
+blocks as schematics, "schematic" the blocks' SPICE netlists alone. Severity
+is high where a locked row or calibration fails outright, medium where a
+budget fails with margin left elsewhere, low where only a figure moves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - The SAR rule as drafted keeps the sign bit for every negative
+       offset: at V_os = −3 mV the search ends at c = −1 with −3.5 mV left.
+     - high
+     - The SAR runs on u = c + 16 with trim4 = NOT u4, and a positive code
+       raises the count.
+     - The reference SAR in model/loop.py (tests/test_model.py, in ``make
+       test``): +3 mV gives c = −6, −3 mV gives c = +6, +3.3 mV gives c = −6
+       with its trial at c = −6 counting exactly 2049, 0 mV keeps c = 0, and
+       offsets beyond both ends saturate at −16 and +15 and say so: pass.
+       trim_table (extracted core): +0.535 mV per code at tt, +0.484
+       ss_cold, +0.589 ss_hot, +0.587 ff_hot. The RTL and its cal_logic
+       cases: not built (signoff/pending).
+   * - R2
+     - Mid-rail transmission gates are off at ss_cold (V_GS 0.72 V against
+       V_T near 0.95 V); int_step, count and pm fail.
+     - high
+     - Bootstrapped nfets for vin, vcm, sum and reset; vref a pfet with
+       its well on vref; ground an nfet.
+     - sw_ron (schematic of inuso_sw): worst switch 4.15 kΩ (the sum switch
+       at 1.2 V) at ss_cold and 1.57 V; 1.72 kΩ tt, 3.13 ss_cold, 3.67
+       ss_hot, 1.31 ff_hot; decode errors 0 of 664 at every corner. At the
+       crossings (``make crossings``): worst 4.53 kΩ at ss, 85 C, low R and
+       C; ≤ 5 kΩ everywhere.
+   * - R3
+     - The clock-synchronous square on VDD lands on the sampling instants:
+       sum is 25 to 35 mV off, about 3 counts.
+     - high
+     - The clock generator delays both clk edges by D = 40 to 80 ns.
+     - mod_ripple (extracted core) counts 48 at all four corners, with the
+       square's edges on the clk edges: met. The phase sweep (``make
+       ripple-sweep``, doc/results/ripple_sweep.txt): at tt the counts are
+       48 for delays of 0, 25, 75, 100, 125 and 175 ns, but 45 at 50 ns and
+       52 at 150 ns, where the edges land 2 ns before p2 and p1 fall (52 ns
+       after the clk edges at tt), the sampling instants; at ss_hot 48, 47, 48, 50 for 0,
+       50, 100, 150 ns. A square on the sampling instants is outside the
+       architecture's premise (the SoC switches on the clk edges), but it
+       is recorded as an open item in signoff/pending.
+   * - R4
+     - The residual budget does not close at ss_hot: 1.36 mV against
+       1.2 mV.
+     - high
+     - Clear a bit above 2049, budget the 85 C step, trim DNL ≤ 0.1 step,
+       gain ≥ 66 dB.
+     - trim_table (extracted core): step 0.484 to 0.589 mV (0.589 ss_hot,
+       0.587 ff_hot; 0.5997 at fs, 85 C, 1.62 V in the crossings), worst
+       DNL 0.0088 step; gain ≥ 74.9 dB (amp_gain, every corner). cal_mc,
+       worst of 40: residual 0.410 mV tt, 0.495 ss_cold, 0.406 ss_hot,
+       0.380 ff_hot (≤ 1.2 mV): met.
+   * - R5
+     - Calibration mode never runs on transistors; a swapped decode or a
+       mode-dependent charge would pass every row.
+     - high
+     - cal_mc measures each sample's calibration-mode steps with swap 0
+       and 1 on transistors, and the model uses them.
+     - cal_mc runs each sample's calibration-mode pair with swap 0 and 1 on
+       the transistor loop (extracted core): halves_mv within ±0.55 mV over
+       the 160 samples, the C_sa against C_sb mismatch that the swap
+       cancels; mode_diff −0.079 to +0.071 mV. sw_ron's decode checks that
+       the half that swap names takes vref (0 errors). The model's 128
+       clocks with swap toggled at clock 64: not built (model bench).
+   * - R6
+     - The DAC's edge kicks sum by 0.58 V and vo 0.47 V the wrong way, so
+       vo travels 0.8 V; settling takes 80 ns or more at ss_hot.
+     - high
+     - Slew ≥ 40 V/µs and β·UGB ≥ 25 MHz at ss_hot (tail 50 µA, stage 2
+       100 µA).
+     - int_step (extracted core): worst 32.7 ns (ss_hot); 25.9 tt, 29.2
+       ss_cold, 28.4 ff_hot; 35.7 ns at sf, −40 C, 1.62 V in the crossings;
+       ≤ 80 ns everywhere.
+   * - R7
+     - The trim reaches +5.85 mV at −40 C while the worst of 40 samples
+       needs about 6 mV.
+     - high
+     - σ(V_os) ≤ 1.0 mV (pair 48 µm², mirror 58 µm²), reach ±6.5 mV at
+       −40 C.
+     - trim_table at ss_cold (extracted core): reach −7.77 to +7.26 mV;
+       −7.68 to +7.19 at sf, −40 C (crossings); ≥ ±6.5 mV. cal_mc: worst
+       offset before calibration 2.90 mV (ss_cold), found codes −3 to +7,
+       none saturated.
+   * - R8
+     - The output flip-flop could sample a latch that is resetting; q
+       sticks and the count reads 0 or 128.
+     - high
+     - An SR stage holds the decision until the next strobe.
+     - comp_margin: 0 resolve and 0 decision errors at the four corners
+       and the eight crossings; margin ≥ 89.96 ns, q settles ≥ 4.90 ns
+       before p2d rises (≥ 2 ns). Kept at sf, −40 C, 1.62 V as the
+       project's row comp_decisions (signoff/inuso_cross.toml).
+   * - R9
+     - The reset loop (β = 1, C_s on sum) has 20 to 30° of phase margin.
+     - medium
+     - The sum switch stays open in reset; amp_loop prints pm_reset_deg.
+     - amp_loop (extracted core): pm_reset 65.2° tt, 55.9 ss_cold, 78.7
+       ss_hot, 78.5 ff_hot; 48.6° at sf, −40 C in the crossings (≥ 45°).
+   * - R10
+     - A poly R_z is outside the allowed devices and loses 10 to 20° at ss
+       with low R and C.
+     - medium
+     - R_z is a triode nfet whose V_GS is V_SG of the stage-2 pfet.
+     - amp_loop (extracted core): pm 72.4° tt, 66.4 ss_cold, 83.9 ss_hot,
+       83.6 ff_hot; at the crossings ≥ 61.3° (sf, −40 C), 77.3° at ss,
+       85 C with low R and C, 90.7° at ff with high R and C (≥ 55°).
+   * - R11
+     - The model's agreement row is coarse: one count is 9.4 mV of input.
+     - medium
+     - The model bench also prints veff_error_mv.
+     - Not built: comes with the model bench (signoff/pending).
+   * - R12
+     - A dummy or a slower edge on one right-plate switch alone leaves
+       about 1 fC on the island every clock (4 mV at the input).
+     - high
+     - The vcm and sum switches change only as a pair, or the left plates
+       get the same impedance in both modes.
+     - The vcm and sum switches are unchanged, so the twin cancellation on
+       rp stands; 1 pF on vin inside inuso_sw makes the left plates see a
+       stiff node in both modes. Two changes made to both switches as a
+       pair were tried and rejected (see below). Row mode_diff: met.
+   * - R13
+     - cal_mc's 160 runs at cal_steps' accurate setting take 16 to 35 min
+       of the 8 cores.
+     - medium
+     - A cheaper setting only where it agrees within 0.03 mV at all four
+       corners; at most 60 CPU-s a run; cal_steps leaves CI.
+     - The chosen setting (tmax 5 ns, trap, reltol 3e-4 and chgtol 1e-15
+       from the first read, 1e-3 and 1e-14 in the reset clock) agrees with
+       0.1 ns, reltol 1e-4 within 0.014 mV at all four corners (``make
+       cal-mc-setting``, nominal models, doc/results/cal_mc_setting.txt).
+       Seven clocks a run. CPU: the transient 45 CPU-s alone at tt (the
+       DC table 4 more), 83 to 91 CPU-s a run in the mean at each corner
+       in the whole signoff run, eight runs at once on the 8 threads: over
+       the 60 CPU-s aimed at under that load (design notes). cal_steps left
+       CI (``make cal-steps``).
+   * - R14
+     - The model-moving fault on the residual row would rerun cal_mc 160
+       times.
+     - medium
+     - An own-command fault on one fixed seed at tt.
+     - Not built: comes with the model bench (signoff/pending,
+       inuso-fault-circuit-model).
+   * - R15
+     - A sample calibrated to a negative normal-mode error fails a lone
+       max.
+     - low
+     - residual_mv is a magnitude; residual_signed_mv is printed beside it.
+     - residual_mv is a magnitude, residual_signed_mv is printed beside
+       it: −0.225 to +0.495 mV over the 160 samples; the residual row is
+       met on the magnitude.
+   * - R16
+     - The mirror-diode fault raises the phase margin, so amp_loop passes
+       it; the SAR threshold fault acts only at a count of exactly 2049.
+     - medium
+     - Aim the first at amp_gain; add a +3.3 mV case to cal_logic.
+     - The mirror-diode fault (signoff/faults/mirror_diode_x1.patch) is
+       caught by the gain row in ``signoff run signoff/inuso_core.toml``.
+       The reference SAR with the threshold at 2048 ends the +3.3 mV case
+       at c = −7 (tests/test_model.py). cal_logic's +3.3 mV case: not built.
+   * - R17
+     - The plan's trim row had 41 pfets, the netlist 40.
+     - low
+     - 8 diode units, 31 steered units and the fixed unit.
+     - spice/inuso_trim.spice and the layout hold 40 units: 8 diode, 31
+       steered in binary groups, 1 fixed; each bit's units placed about the
+       row's centre. LVS matches 85 devices and 11 ports.
+   * - S1
+     - A reversed trim DAC would pass every locked row while calibration
+       drove the offset to the end of the range.
+     - high
+     - The transistor loop's step at code +15 against code 0 is measured in
+       every mismatch sample and held to a row (trim_sign).
+     - cal_mc, row trim_sign, least of 40 (+15 against 0, extracted core):
+       +0.540 mV per code tt, +0.475 ss_cold, +0.594 ss_hot, +0.595 ff_hot
+       (≥ +0.25): a positive code raises the count. cal_steps without
+       mismatch (``make cal-steps``, +15 against −16): +0.547 tt, +0.494
+       ss_cold, +0.601 ss_hot, +0.602 ff_hot, beside trim_table's +0.535,
+       +0.484, +0.589, +0.587.
+   * - S2
+     - The limit is on the normal-mode offset, but calibration nulls the
+       calibration-mode one; the modes read 0.27 to 0.37 mV apart.
+     - high
+     - The residual is computed from each sample's normal-mode step; the
+       mode difference is fixed at its cause (see below).
+     - cal_mc computes each sample's residual from its normal-mode step at
+       the found code; row mode_diff (calibration less normal mode, each of
+       40 samples, within ±0.1 mV): −0.079 to +0.071 mV, met. cal_steps
+       without mismatch: +0.023 mV tt, +0.011 ss_cold, +0.036 ss_hot,
+       +0.043 ff_hot.
+
+Calibration mode against normal mode
+------------------------------------
+
+We split the difference with steady step pairs (the loop of cal_steps, tt,
+0.1 ns steps, reltol 1e-4):
+
+- The first cut's 0.27 to 0.37 mV (cal_steps, schematic) also held
+  bench and bias effects: the first step after reset read low (the
+  amplifier's finite gain, vo starting from vcm), the trim reference drifted
+  after the amplifier's start from a rail, and vbn settled over 10 clocks.
+  With steady pairs, ``.ic`` and the bias filter resized (design notes),
+  0.156 mV (tt) and 0.091 mV (ss_hot) were left.
+- Split by source: rp kept −0.922 fC of the vcm switch's charge in normal
+  mode and −0.960 fC in calibration mode, 0.15 mV at the input; a 100 Ω vin
+  source in place of 1 kΩ moved normal mode by 0.11 mV. So the cause is the
+  impedance behind the left plates when rp opens, as the architecture
+  suspected.
+- Attempt 1, both right-plate switches as a pair, slower gate falls (the
+  bootstrap's pull-down 0.42/2): the right plates opened after p1d, so the
+  left-plate switches' charge was sampled: 0.58 mV. Rejected.
+- Attempt 2, the same at 0.42/1: the gate stopped near 0.7 to 0.9 V against
+  the bootstrap's top-plate switch, no clean turn-off. Rejected.
+- Fix: 1 pF (8 MIM units) from vin to vss inside inuso_sw, so that the
+  left plates see a stiff node in both modes; the twin switches are
+  unchanged. rp's charge then differs by 0.007 fC. cal_steps (``make
+  cal-steps``, 0.1 ns steps, reltol 1e-4, extracted core, no mismatch):
+  +0.023 mV tt, +0.011 ss_cold, +0.036 ss_hot, +0.043 ff_hot
+  (doc/results/cal_steps.corners.txt). cal_mc's row mode_diff: −0.079 to
+  +0.071 mV over 160 samples (ss_cold's samples read −0.079 to −0.030).
+
+The split runs and the two attempts were scratch decks on cal_steps' loop at
+tt (steady pairs, 0.1 ns steps, reltol 1e-4, extracted core); they are not
+committed.

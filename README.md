@@ -10,10 +10,11 @@ search sets a 5-bit signed trim current in the amplifier from the ones counted,
 with the two halves swapped for half of the clocks so that their mismatch
 cancels.
 
-This state: the six analog blocks are first-cut transistor netlists, wired
-into the whole modulator and simulated on the schematic (the blocks' SPICE
-netlists, junction areas and estimated wire loads) at all four corners. The
-calibration logic, the model, the mismatch runs and the drawn core are not
+This state: the six analog blocks are transistor netlists; the amplifier
+with its trim DAC (inuso_core) is drawn (layout/inuso_core.py) and simulated
+as extracted from its layout in every row that holds it. Mismatch is closed
+by cal_mc (40 samples at each corner) on the loop equation of model/loop.py.
+The calibration logic (inuso_cal), the model bench and the datasheet are not
 built yet: signoff/pending lists them.
 
 ## Block diagram
@@ -21,15 +22,16 @@ built yet: signoff/pending lists them.
 ```
             +------------------------------ inuso_mod ----------------------------+
  vin  ------|-> inuso_sw: C_sa, C_sb (2 x 125 fF MIM), C_i (8 x 125 fF),         |
- vref ------|   bootstrapped vin/vcm/sum/reset nfets, vref pfets, ground nfets, |
- vcm  ------|   drivers decoding p1d, p2d, q, cal, swap, rst_n                   |
+ vref ------|   1 pF MIM on vin, bootstrapped vin/vcm/sum/reset nfets,         |
+ vcm  ------|   vref pfets, ground nfets, drivers decoding p1d, p2d, q, cal,   |
+            |   swap, rst_n                                                      |
             |        | sum                         ^ q, cal, swap, rst_n           |
             |        v                             |                               |
-            |   inuso_core = inuso_amp (two-stage Miller, NMOS pair, C_c MIM,    |
-            |                R_z triode nfet) + inuso_trim (32-unit signed       |
- trim[4:0] -|---------------------------^           current DAC into x1/x2) --vo-->|
+            |   inuso_core (drawn) = inuso_amp (two-stage Miller, NMOS pair,     |
+            |                R_z triode nfet, C_c MIM) + inuso_trim (32-unit    |
+ trim[4:0] -|---------------------------^           signed current DAC) --vo-->|
             |                                                  inuso_comp --q----|--> q
- ibias -----|-> inuso_bias --vbn--> amp, trim, comp, clkgen   (preamp, StrongARM  |
+ ibias -----|-> inuso_bias --vbn--> core, comp, clkgen         (preamp, StrongARM |
  clk -------|-> inuso_clkgen: delay D from two MIM ramps,      latch, SR, FF)     |
             |   NOR latch, gaps --p1,p1d,p2,p2d (+b)--> sw, comp                  |
  rst_n -----|---------------------------------------------> sw (reset), comp (FF) |
@@ -38,75 +40,104 @@ built yet: signoff/pending lists them.
 ```
 
 Each integrator step is (C_s/C_i)(V_in − V_REF·q) with C_s/C_i = 1/4; q = 1
-when vo is above vcm. The clock generator delays both clk edges by D (45.1 to
-74.2 ns over the corners, clk_timing, schematic) so that every sampling instant sits in
-the quiet middle of a clk half-period, away from the supply steps that the
-SoC's logic makes on the clk edges.
+when vo is above vcm. The clock generator delays both clk edges by D (45 to
+74 ns over the corners, clk_timing, schematic) so that every sampling instant
+sits in the quiet middle of a clk half-period, away from the supply steps that
+the SoC's logic makes on the clk edges.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), printed by
-the named bench at the named corner in the whole `signoff run
-signoff/inuso.toml` (the review figures below the table: by
-`signoff sim` of the bench). Corners: tt (1.8 V,
-27 C), ss_cold (1.62 V, −40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C).
+From `signoff run signoff/inuso.toml` (doc/results/signoff_inuso.table.md):
+inuso_core extracted from its layout, the other blocks from their netlists
+(signoff's table calls such a row "on the schematic", since those blocks have
+no layout). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, −40 C), ss_hot
+(1.62 V, 85 C), ff_hot (1.98 V, 85 C). Mismatch rows: the worst of 40
+fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | count_typ: ones in 128 clocks, V_in = 0.45 V, trim 0, quiet supply | 48 ± 2 at tt | 48 | – | – | – | mod_quiet |
 | count: the same with a 50 mV square on VDD, edges on the clk edges | 48 ± 2 | 48 | 48 | 48 | 48 | mod_ripple |
-| idd: supply current | ≤ 500 µA at tt | 199.0 µA | – | – | – | mod_quiet |
-| gain: amplifier DC gain | ≥ 62 dB | 79.8 | 74.5 | 76.5 | 80.7 | amp_gain |
-| pm: phase margin, phase-2 load | ≥ 55° | 74.1 | 67.3 | 86.0 | 85.6 | amp_loop |
-| pm in reset (β = 1), printed | (≥ 45° target) | 67.4 | 57.2 | 81.4 | 81.4 | amp_loop |
-| psrr: from VDD, worst of DC to 1 kHz | ≥ 50 dB | 97.1 | 63.7 | 80.2 | 94.5 | amp_psrr |
-| settle: 0.3 V step to 0.1 %, worst of both directions | ≤ 80 ns | 23.0 | 27.2 | 26.3 | 20.1 | int_step |
-| trim_sign (the project's row): trim step of the transistor integrator, +15 against −16 | ≥ +0.25 mV per code | +0.520 | +0.458 | +0.570 | +0.585 | cal_steps |
-| residual offset after calibration, 40 samples | ≤ 1.2 mV | not built | | | | cal_mc |
+| idd: supply current | ≤ 500 µA at tt | 195.6 µA | – | – | – | mod_quiet |
+| gain: amplifier DC gain | ≥ 62 dB | 79.5 | 74.9 | 76.5 | 80.3 | amp_gain |
+| pm: phase margin, phase-2 load | ≥ 55° | 72.4 | 66.4 | 83.9 | 83.6 | amp_loop |
+| psrr: from VDD, worst of DC to 1 kHz | ≥ 50 dB | 95.1 | 63.0 | 87.3 | 95.5 | amp_psrr |
+| settle: 0.3 V step to 0.1 %, worst of both directions | ≤ 80 ns | 25.9 | 29.2 | 32.7 | 28.4 | int_step |
+| residual: offset after calibration, worst of 40 | ≤ 1.2 mV | 0.410 | 0.495 | 0.406 | 0.380 | cal_mc |
+| offset_before (stretch, printed): worst \|offset\| of 40 | – | 2.71 | 2.90 | 2.77 | 2.52 | cal_mc |
+| trim_sign (own row): integrator's trim step, +15 against 0, least of 40 | ≥ +0.25 mV per code | +0.540 | +0.475 | +0.594 | +0.595 | cal_mc |
+| mode_diff (own row): calibration less normal mode, range of 40 | within ±0.1 mV | +0.011 to +0.035 | −0.079 to −0.030 | +0.017 to +0.032 | +0.009 to +0.071 | cal_mc |
 | model_match, sndr | ≤ 1 count; ≥ 78 dB (stretch) | not built | | | | model |
 | cal_clocks, cal_bench, cal_reset, slack, route_drc | see the specification | not built | | | | cal_logic, cal_reset, cal_flow |
 
-Design-review benches at tt (schematic; printouts in doc/results/): the trim
-table's slope is +0.509 mV per code with DNL 0.0065 step and a reach of
-−8.16 to +7.63 mV (trim_table); on the transistor integrator a positive code
-raises the effective input by 0.52 mV per code, and calibration mode reads
-0.27 mV above normal mode, against 0.1 mV in the residual budget, an open
-item (cal_steps); every switch is below 1.8 kΩ at tt and 4.2 kΩ at ss_cold
-and 1.57 V (sw_ron). doc/review.md has the whole review table.
+cal_mc's found codes span −3 to +7 (ss_cold) and none saturates; the
+residual is a model figure on each sample's transistor-measured trim table,
+capacitors and normal- and calibration-mode steps. The drawn core
+(`signoff run signoff/inuso_core.toml`, kind analog): DRC clean in the kit's
+KLayout deck and in Magic, LVS matched (85 devices, 11 ports), 6387 µm²,
+gain 79.54 dB (tt), 74.89 (ss_cold), 80.34 (ff_hot) on its extraction, and
+its two planted faults caught (the mirror's diode on x1 by the gain row, a
+finger of the input pair on the other device by LVS). At the crossing sf,
+−40 C, 1.62 V (signoff/inuso_cross.toml) the comparator makes no wrong
+decision and the modulator counts 112 at V_in = 1.05 V; the amplifier's PSRR
+there is 48.4 dB against 50, an open item in signoff/pending.
+
+![inuso_core layout](doc/plots/inuso_core_layout.png)
+
+*inuso_core as drawn by layout/inuso_core.py (6387 µm²): one n-well on top
+holds the trim inverters' pfets, the DAC's row of 40 long pfets, the
+interdigitated mirror and M6; below it, in one p+ ring, the nfets: the trim's
+switches, the reference stack, the cross-quad input pair (centre) with the
+tail beside it, and M7; C_c's 8 MIM units on the right.*
 
 ![mod_quiet at tt](doc/plots/mod_quiet_tt.png)
 
-*mod_quiet, tt, schematic: vo stays bounded while q's density follows V_in
-(48 ones in 128 clocks at 0.45 V of 1.2 V); below, the clocks and phases
-around one decision.* Drawn by `make plot` (scripts/plot_mod_quiet.py).
+*mod_quiet, tt: vo stays bounded while q's density follows V_in (48 ones in
+128 clocks at 0.45 V of 1.2 V); below, the clocks and phases around one
+decision.* Drawn by `make plot` (scripts/plot_mod_quiet.py).
+
+doc/design_review.rst holds the design review's cases (R1 to R17, S1, S2)
+with the run behind each; doc/results/ the printouts of the review benches,
+the crossings and the ripple's phase sweep.
 
 ## Using it
 
-Tools the project needs: ngspice, the SKY130 kit at $PDK_ROOT, Python 3 with
-pytest, numpy and matplotlib (scripts/setup.sh installs the Python packages
-from Debian where they are missing), and **`signoff`**, the machine's sign-off
-command, which supplies the kit's models and corners to every bench and
-judges the rows. Only a `signoff run` whose last line is **SIGNOFF PASS** is
-signed off; SIGNOFF OPEN means that what failed is listed in signoff/pending.
+Tools the project needs: ngspice, KLayout's Python module (for the layout
+script), Magic and netgen (through signoff), the SKY130 kit at $PDK_ROOT,
+Python 3 with pytest, numpy and matplotlib (scripts/setup.sh installs the
+Python packages from Debian where they are missing), and **`signoff`**, the
+machine's sign-off command, which supplies the kit's models and corners to
+every bench and judges the rows, the layout's DRC and LVS and the faults.
+Only a `signoff run` whose last line is **SIGNOFF PASS** is signed off;
+SIGNOFF OPEN means that what failed is listed in signoff/pending.
 
     make count                        # the main job: mod_quiet at tt, prints ones and idd_ua
-    make test                         # the project's own tests (measurements, netlist rules)
+    make test                         # the project's own tests (measurements, model, netlist rules)
+    make gds                          # the drawn core: build/gds/inuso_core.gds and its PNG
     make sim BENCH=int_step CORNER=ss_hot   # one bench at one corner
-    make signoff                      # the whole sign-off, as CI runs it
+    make signoff                      # the whole sign-off of the modulator
     make review review-corners review-ron   # the design-review benches, into doc/results/
+    make crossings ripple-sweep cal-steps cal-mc-setting   # longer runs, into doc/results/
     make plot                         # doc/plots/mod_quiet_tt.png
 
-CI (.ci/run) installs what it uses, runs `make test`, runs `signoff run` on
-each configuration in signoff/ and prints signoff/pending.
+CI (.ci/run) installs what it uses, runs `make test`, draws the core, runs
+`signoff run` on each configuration in signoff/ (printing each bench's time)
+and prints signoff/pending.
 
 ## Layout of the sources
 
 - spice/: one block a file, hand-written, with the reason for each size
   beside the device (inuso_trim.spice is typed out by spice/inuso_trim.py,
   committed beside it); inuso_core and inuso_mod wire them.
-- bench/: plain ngspice decks, one for each row and for each review bench.
-- scripts/measure.py: the count of ones and the settling time, from the
-  decks' tables (tests/test_measure.py).
-- signoff/: the configuration, the locked limits (an exact copy) and pending.
-- doc/: review.md (the design-review table), design-notes.md (each design
-  failure, its cause and fix), results/ (review benches' printouts), plots/.
+- layout/inuso_core.py: the core's layout (klayout module), written to
+  build/gds/.
+- bench/: plain ngspice decks, one for each row and for each review bench;
+  cal_mc's decks (cal_mc_table.inc, cal_mc_steps.inc) are run by
+  scripts/cal_mc.py.
+- model/loop.py: the loop equation and the reference SAR (tests/test_model.py).
+- scripts/: measure.py (the count of ones and the settling time), cal_mc.py
+  (one mismatch sample's calibration), with tests in tests/.
+- signoff/: the configurations, the locked limits (an exact copy), the
+  faults' patches and pending.
+- doc/: design_review.rst, design-notes.md (each design failure, its cause
+  and fix), results/, plots/.

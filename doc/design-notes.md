@@ -91,7 +91,83 @@ impedance (1 kΩ for vcm). Fix: the device that joins them (XMBS) is weak
 (0.42/1, some 10 kΩ), so the pin sees a slow 10 µA step, and the bottom
 plate is grounded again only a slow chain after the switch has turned off.
 
+**Comparator preamp out of headroom at sf, −40 C, 1.62 V** (inuso_comp;
+comp_margin, sf_cold of bench/crossings.toml). comp_margin printed 4
+resolve and 4 decision errors there, and every −1 mV clock read 1. In this
+kit's sf models the pfet's |V_T| is 37 mV above typical, and the preamp's
+1/1 pfet diode loads needed V_SG = 1.43 V at 5 µA. pa and pb sat at
+0.195 V over a tail node at 0.161 V, so the pair had 34 mV of V_DS and the
+preamp's gain was 0.5 (3.4 at tt, where pa sits at 0.50 V). Fix: 4/1 diode
+loads with a 2/1 cross-coupled pair beside them. pa now sits at 0.35 V at
+that corner, the gain is 4.8 (sf_cold) to 5.8 (ff_hot) in a DC run of the
+preamp, comp_margin is clean at the four locked corners and at sf and fs
+at −40 C and 85 C, and the comparator draws 9.1 to 10.3 µA.
+
+The modulator at V_in = 1.05 V (mod_quiet, sf_cold) counted 110 before the
+fix and 112 after. Its wrong decisions (q = 0 with vo up to 690 mV above
+vcm) came from the solver, not from the comparator: with mod_quiet's 2 ns
+maximum step, the output flip-flop's master flipped within one 0.65 ns step
+across the ringing p1 edge. With a 0.5 ns maximum step, the circuit before
+the fix counts 112 as well, and a trial netlist with a buffered flip-flop
+printed 106 with the 2 ns step but 112 with 0.5 ns. So at that corner the
+count checks the comparator only with a finer step, and comp_margin (50 ps)
+is the check that we keep.
+
+**Calibration mode 0.15 mV above normal mode** (inuso_sw; steady step
+pairs of the loop at tt, 0.1 ns steps, reltol 1e-4, extracted core, in
+scratch decks on cal_steps' loop that are not committed). When rp
+opens at the end of phase 1, the vcm switch's channel charge splits between
+vcm and rp by the impedance behind each side. Behind rp, through C_s, the
+left plates reached a stiff node only through the vin switches and the
+user's 1 kΩ source in normal mode, but through the vref and ground switches
+in calibration mode. So rp kept −0.922 fC in normal mode and −0.960 fC in
+calibration mode (read from rp, la and lb after rp opened), 0.15 mV at the
+input. A 100 Ω vin source moved normal mode by 0.11 mV, which confirmed the
+cause. Two other fixes were tried first:
+- Slower gate falls on both the vcm and sum switches (the bootstrap's
+  pull-down 0.42/2): the right plates then opened after p1d, 1.5 ns later,
+  so the left-plate switches' charge was sampled, and the difference grew to
+  0.58 mV.
+- The same at 0.42/1: the gate stopped near 0.7 to 0.9 V in the fight with
+  the bootstrap's top-plate switch, which is no clean turn-off.
+Fix: 1 pF (8 MIM units) from the vin pin to vss inside inuso_sw, so that the
+vin node is stiff at the 0.3 ns edge in both modes. rp's charge now differs
+by 0.007 fC, and the mode difference reads 0.023 (tt), 0.011 (ss_cold),
+0.036 (ss_hot) and 0.043 mV (ff_hot) in the same steady pairs, against
+0.156 mV (tt) and 0.091 mV (ss_hot) without the capacitor. cal_mc's row
+mode_diff reads −0.079 to +0.071 mV over its 160 samples. The
+difference no longer depends on the vin source either: 0.141 mV with 100 Ω
+and 1 kΩ alike, in a run that still carried the start-up drift below. The
+twin cancellation on rp is untouched, since the vcm and sum switches are
+unchanged.
+
+**vbn settled over 10 clocks** (inuso_bias; loop transient at ss_hot). The
+bias filter's triode nfet (0.42/4, gate at vdd) has only vdd − vbn of V_GS.
+It read 134 kΩ at tt and 770 kΩ at ss_cold, against the 40 kΩ that its
+comment claimed, and with the 2 pF of mirror gates on vbn the line had a
+0.6 µs time constant. Each kick at start-up then took some 10 clocks to
+settle, and step pairs drifted by 0.1 mV over the first 12 clocks. Fix:
+2/0.5, which reads 4 kΩ at tt and 56 kΩ at ss_cold; vbn is within 0.05 mV
+of its final value from clock 5 on at ss_hot.
+
 ## Benches
+
+**The integrator starts at a rail** (cal_steps, cal_mc; ss_hot). At the
+operating point the reset switch is open (its boost capacitor is not charged
+yet), so the amplifier sits at a rail with x1 near 0 V. When the first reset
+clock closes the loop, x1 and x2 jump by 0.5 V and kick the trim reference
+vbpt by 63 mV through the units' capacitances. vbpt then settles with about
+0.5 µs, and the trim steps move with it. Fix for the benches: `.ic` puts vo
+and sum at vcm for the operating point, and the trim reference starts within
+2 mV of its final value. On the chip this is a few µs of settling at power-up,
+inside the first SAR step's 4099 clocks.
+
+**Step pairs after reset** (cal_steps, tt). The first step after reset starts
+from vo = vcm, the later ones swing between 1.05 and 1.2 V. With the
+amplifier's finite gain the first step reads 0.1 mV low, and cal_steps, which
+measured each segment from its reset, carried it into every figure. Fix: the
+figures come from whole step pairs that begin and end at the same vo, after
+two clocks of settling.
 
 **ngspice -b ran each analysis twice** (mod_quiet, tt). A deck with both a
 dot analysis and a .control `run` ran the transient once for the control
@@ -108,6 +184,26 @@ run).
 Fix: cal_steps runs with a 0.1 ns maximum step, reltol 1e-4 and chgtol
 1e-16 C; Gear integration and a 0.05 ns step agree with it within 0.01 mV
 on the difference (24-clock runs at tt).
+
+**cal_mc over its CPU budget** (cal_mc, tt, one sample, extracted core).
+The first cal_mc transient ran ten clocks (reset, the two step pairs, and
++15 and −16 with a discarded clock before each) and took 50 CPU-s alone and
+90 CPU-s with eight runs side by side on the 8 threads, so 160 runs would take about
+31 min of the machine. Its points crowd the phase edges (about 630 a clock,
+most within 10 ns of p1 and p2), so the lever is the tolerance or the clocks.
+Looser settings moved the figures: reltol 1e-3 from the first read, 25 CPU-s
+but −0.18 mV on the normal-mode figure; trtol 20, −0.18 mV; chgtol 1e-14,
++0.06 mV; tmax 10 ns, −0.09 mV; Gear at reltol 1e-3, within 0.012 mV but
+60 CPU-s. Dropping the comparator (q is the bench's) saved nothing. Fix:
+the −16 step goes (two clocks), since the table's two halves scale alike
+(the transient's step over the table's, +15 against −16, within 0.12 % in the
+mean at each corner over the ten-clock run's 128 samples); trim_sign takes
++15 against code 0. The setting check still agrees within 0.014 mV at all
+four corners (make cal-mc-setting). The seven-clock transient takes 45 CPU-s
+alone, but only 12 % less than before, since the reset clock and the edges
+of the remaining clocks stay; in the whole sign-off run, eight at once, a run
+took 83 to 91 CPU-s in the mean at each corner, and cal_mc's 160 runs about
+230 CPU-min, which sets CI's time.
 
 **{param} in .control** (several decks). ngspice does not substitute
 `{...}` expressions inside .control; the values are taken through
@@ -129,3 +225,54 @@ measurement took vo at p2's 50 % crossing, inside that kick, and printed
 settle 94 ns. Fix: int_step and cal_steps step at most 0.1 ns; measure.py
 takes the held value as p2 starts to fall (90 % of vdd) and refuses a
 table that has no point inside p2's falling edge.
+
+## Layout
+
+The core (inuso_core) is drawn by layout/inuso_core.py; the figures below are
+from `signoff run signoff/inuso_core.toml` on its extraction.
+
+**Poly contacts too near the trim units' p-diffusion** (inuso_core; drc,
+Magic). The trim units' gate band is contacted in two columns beside the end
+dummies, first drawn 0.19 µm from the diffusion, which the kit's KLayout deck
+accepts (licon.14). Magic's full rules ask for 0.235 µm from p-diffusion
+(licon.9 + psdm.5a) and reported 84 markers along them. Fix: the columns sit
+0.235 µm from the row, and the band is 0.05 µm longer at each end.
+
+**Top plates counted as wiring** (inuso_core; pex). With a met4 plate over
+each whole MIM unit, Magic counted met4 over the met3 bottom-plate sheet at
+84 aF/µm², although the capm between them is the top plate itself, and read
+58.5 fF from out to cz, 5.9 % on top of C_c. Fix: each unit's via3 array
+sits under a 2.6 µm met4 pad in its centre, and 1 µm met4 straps join the
+pads; 21.5 fF is left, and the core's wiring fell from 578 to 540 fF.
+
+**Trim dummies on vbpt** (inuso_core; lvs). The 40 trim units share one
+gate band on vbpt, so an end dummy on that band cannot have its gate on vdd,
+and one with its source and drain on vdd would be a device that LVS must
+match. The dummies have source, drain and gate on vbpt (joined in li to the
+band's contacts), carry no current, and LVS drops them.
+
+**Input pair gate lines** (inuso_core; matching). The cross-quad's rows
+(AABBBBAA over BBAAAABB, finger by finger, a tied dummy at each end) face one
+channel that holds the inp and inn tracks. A finger of one row lies over a
+finger of the other device in the other row, so their gate lines would meet
+in the channel: the upper row's gate contacts sit 0.25 µm left of each
+finger's centre and the lower row's 0.25 µm right, and the lines pass side
+by side. x1 and x2 leave both rows' drain tracks on met3 risers 8 µm left
+and right of the pair's centre, so their paths to the mirror are mirror
+images.
+
+**Bias block in the core's configuration** (signoff/inuso_core.toml;
+amp_gain). Listed as a cell with no layout, inuso_bias made the gain row
+fail as met on the schematic only; given as a [spice] include, it was
+defined twice and ngspice ignored one copy. It is left out: amp_gain
+includes spice/inuso_bias.spice itself, and signoff keeps that include
+beside the extracted core.
+
+**Which core the sign-off simulates** (signoff/inuso.toml; mod_quiet, tt).
+The decks include spice/inuso_mod.spice, which includes the schematic
+inuso_core.spice. In the whole sign-off run's folder for mod_quiet at tt,
+cells.spice opens with "inuso_core, extracted by Magic" and holds the
+extracted subcircuit (126 devices with the tied dummies, 178 capacitors),
+and run.sp holds no `.subckt inuso_core` of its own: signoff dropped the
+schematic copy, and inuso_mod's XCORE takes the extracted one. inuso_amp
+and inuso_trim are still defined in run.sp, but nothing instantiates them.
