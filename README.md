@@ -125,7 +125,8 @@ CI (.ci/run) installs what it uses, runs `make test`, draws the core, runs
 bench's time) and prints signoff/pending. In a clean clone with an empty HOME
 it took 36.4 min on the 8 threads and 285 CPU-min, over the 30 min aimed at:
 cal_mc's 160 runs took 207 CPU-min (77 CPU-s a run in the mean, eight at
-once; its transient alone takes 45 CPU-s), the four mod_ripple runs 46.
+once; its transient alone takes 45 CPU-s), the four mod_ripple runs 46 min
+of one thread each.
 
 ## Layout of the sources
 
