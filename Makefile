@@ -38,14 +38,16 @@ review: setup gds
 	@mkdir -p doc/results
 	@for b in $(REVIEW_BENCHES); do \
 	  echo "== $$b"; \
-	  signoff sim $(CONFIG) $$b --corner tt > doc/results/$$b.tt.txt 2>&1; \
+	  /usr/bin/time -f "cpu $$b tt: %U s user, %S s system, %e s wall" \
+	    signoff sim $(CONFIG) $$b --corner tt > doc/results/$$b.tt.txt 2>&1; \
 	  echo "exit $$?" >> doc/results/$$b.tt.txt; cat doc/results/$$b.tt.txt; \
 	done
 
 # R2's sweep at the low corner, with the supply 50 mV under its minimum.
 review-ron: setup gds
 	@mkdir -p doc/results
-	signoff sim $(CONFIG) sw_ron --corner ss_cold --at vdd=1.57 > doc/results/sw_ron.ss_cold_1v57.txt 2>&1; \
+	/usr/bin/time -f "cpu sw_ron ss_cold vdd=1.57: %U s user, %S s system, %e s wall" \
+	  signoff sim $(CONFIG) sw_ron --corner ss_cold --at vdd=1.57 --out build/signoff/review-ron > doc/results/sw_ron.ss_cold_1v57.txt 2>&1; \
 	  echo "exit $$?" >> doc/results/sw_ron.ss_cold_1v57.txt; cat doc/results/sw_ron.ss_cold_1v57.txt
 
 # The review benches that the design review asks for at the other corners:
@@ -57,7 +59,8 @@ review-corners: setup gds
 	@mkdir -p doc/results
 	@for b in $(CORNER_BENCHES); do \
 	  echo "== $$b"; \
-	  signoff sim $(CONFIG) $$b --corner ss_cold,ss_hot,ff_hot -j 3 --out build/signoff/review.$$b > doc/results/$$b.corners.txt 2>&1; \
+	  /usr/bin/time -f "cpu $$b, 3 corners: %U s user, %S s system, %e s wall (-j 3)" \
+	    signoff sim $(CONFIG) $$b --corner ss_cold,ss_hot,ff_hot -j 3 --out build/signoff/review.$$b > doc/results/$$b.corners.txt 2>&1; \
 	  echo "exit $$?" >> doc/results/$$b.corners.txt; cat doc/results/$$b.corners.txt; \
 	done
 
@@ -96,7 +99,8 @@ ripple-sweep: setup gds
 # the transistor loop without mismatch, at the accurate setting.
 cal-steps: setup gds
 	@mkdir -p doc/results
-	signoff sim $(CONFIG) cal_steps --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/cal-steps > doc/results/cal_steps.corners.txt 2>&1; \
+	/usr/bin/time -f "cpu cal_steps, 4 corners: %U s user, %S s system, %e s wall (-j 4)" \
+	  signoff sim $(CONFIG) cal_steps --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/cal-steps > doc/results/cal_steps.corners.txt 2>&1; \
 	  echo "exit $$?" >> doc/results/cal_steps.corners.txt; cat doc/results/cal_steps.corners.txt
 
 # The waveform of mod_quiet at tt (vo, vcm, q, the clocks) as doc/plots/mod_quiet_tt.png

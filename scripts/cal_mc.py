@@ -16,7 +16,6 @@ LOOP = ROOT / "bench" / "loop_bench.inc"
 TABLE = ROOT / "bench" / "cal_mc_table.inc"
 STEPS = ROOT / "bench" / "cal_mc_steps.inc"
 BLOCKS = ("inuso_bias", "inuso_clkgen", "inuso_sw", "inuso_core", "inuso_comp")
-PARENTS = {"inuso_core": ROOT / "spice" / "inuso_core.spice"}
 
 # Integration settings of the transient: tmax, the .option line, and the
 # tolerances across the reset clock (loose) and from the first read on
@@ -46,22 +45,10 @@ def defined(text):
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
 
-def parents(netlist):
-    """The levels above the leaf cells that signoff's netlist lacks, as text."""
-    have, added = defined(netlist), []
-    for name, path in PARENTS.items():
-        if name in have:
-            continue
-        text = "\n".join(line for line in path.read_text().splitlines()
-                         if not re.match(r"(?i)\s*\.include\b", line))
-        added.append(text)
-        have |= defined(text)
-        for child in re.findall(r"(?im)^\s*x\S*\s.*\s(\S+)\s*$", text):
-            if child.lower() not in have:
-                raise BenchError(f"{name} instantiates {child}, which the cells given do not define")
-    if missing := [name for name in BLOCKS if name not in have]:
+def cells_given(netlist):
+    """Refuses a netlist that lacks one of the loop's blocks."""
+    if missing := [name for name in BLOCKS if name not in defined(netlist)]:
         raise BenchError(f"the cells given do not define {', '.join(missing)}")
-    return "\n".join(added)
 
 
 def core_first(text):
@@ -77,8 +64,8 @@ def core_first(text):
 
 
 def deck(title, header, netlist, body):
-    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', parents(pathlib.Path(netlist).read_text()),
-                      *body, ".end", ""])
+    cells_given(pathlib.Path(netlist).read_text())
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *body, ".end", ""])
 
 
 # --- NGSPICE ------------------------------------------------------------------

@@ -130,20 +130,15 @@ def test_same_draw_refuses_other_samples():
 LEAVES = "".join(f".subckt {name} a b\n.ends {name}\n" for name in ("inuso_bias", "inuso_clkgen", "inuso_sw", "inuso_comp"))
 
 
-def test_parents_adds_the_core_from_its_leaves():
-    text = cal_mc.parents(LEAVES + ".subckt inuso_amp a\n.ends\n.subckt inuso_trim a\n.ends\n")
-    assert ".subckt inuso_core" in text and ".include" not in text
+def test_cells_given_takes_the_five_blocks():
+    cal_mc.cells_given(LEAVES + ".subckt inuso_core a\n.ends\n")
 
 
-def test_parents_takes_a_given_core_as_it_is():
-    assert cal_mc.parents(LEAVES + ".subckt inuso_core a\n.ends\n") == ""
-
-
-def test_parents_refuses_missing_cells():
-    with pytest.raises(cal_mc.BenchError, match="inuso_amp"):
-        cal_mc.parents(LEAVES + ".subckt inuso_trim a\n.ends\n")
+def test_cells_given_refuses_missing_cells():
+    with pytest.raises(cal_mc.BenchError, match="inuso_core"):
+        cal_mc.cells_given(LEAVES + ".subckt inuso_amp a\n.ends\n.subckt inuso_trim a\n.ends\n")
     with pytest.raises(cal_mc.BenchError, match="inuso_clkgen"):
-        cal_mc.parents(LEAVES.replace("inuso_clkgen", "inuso_clk") + ".subckt inuso_core a\n.ends\n")
+        cal_mc.cells_given(LEAVES.replace("inuso_clkgen", "inuso_clk") + ".subckt inuso_core a\n.ends\n")
 
 
 def test_core_first_moves_the_core_behind_the_bias():

@@ -113,6 +113,26 @@ printed 106 with the 2 ns step but 112 with 0.5 ns. So at that corner the
 count checks the comparator only with a finer step, and comp_margin (50 ps)
 is the check that we keep.
 
+**PSRR 48.4 dB at sf, −40 C, 1.62 V: not fixed** (inuso_amp in
+inuso_core; amp_psrr, crossings, extracted core). At that crossing the
+slow nfet pair needs V_GS = 0.685 V, so the tail sits at 0.215 V, while the
+mirror's pfets take V_SG = 1.27 V at −40 C: x1 is at 0.346 V and the pair
+has only 0.13 V of V_DS, near the edge of saturation; x1 also sits 8 mV
+below x2, so M6's V_SG no longer matches the mirror's. PSRR falls to 48.4 dB
+against the 50 dB of the psrr row (the gain is still 68.3 dB). Every locked
+corner holds (63.0 dB worst, ss_cold). A fix moves the mirror's V_SG or the
+pair's V_GS, which changes the drawn core and every row on it, so it is left
+open as the row psrr_cross of signoff/inuso_cross.toml, in signoff/pending.
+
+**Supply square on the sampling instants** (mod_ripple, make ripple-sweep,
+tt and ss_hot, extracted core). With the square's edges on the clk edges the
+count is 48 at every corner. Delayed by 50 ns or 150 ns, the edges land 2 ns
+before p2 or p1 falls (52 ns after the clk edges at tt), and the count reads
+45 and 52; at ss_hot, where the phases are later, 47 to 50. The clock delay D
+keeps the sampling instants away from the clk edges, where the architecture
+puts the SoC's steps; it cannot keep them away from a step at any phase. Not
+fixed: listed in signoff/pending.
+
 **Calibration mode 0.15 mV above normal mode** (inuso_sw; steady step
 pairs of the loop at tt, 0.1 ns steps, reltol 1e-4, extracted core, in
 scratch decks on cal_steps' loop that are not committed). When rp
