@@ -123,10 +123,10 @@ SIGNOFF OPEN means that what failed is listed in signoff/pending.
 CI (.ci/run) installs what it uses, runs `make test`, draws the core, runs
 `signoff run` on each configuration in signoff/ side by side (printing each
 bench's time) and prints signoff/pending. In a clean clone with an empty HOME
-it took 36.4 min on the 8 threads and 285 CPU-min, over the 30 min aimed at:
-cal_mc's 160 runs took 207 CPU-min (77 CPU-s a run in the mean, eight at
-once; its transient alone takes 45 CPU-s), the four mod_ripple runs 46 min
-of one thread each.
+it took 38.8 min on the 8 threads and 304 CPU-min, over the 30 min aimed at:
+cal_mc's 160 runs took 218 CPU-min (82 CPU-s a run in the mean, eight at
+once; its transient alone takes 45 CPU-s), the four mod_ripple runs 51 min
+of one thread.
 
 ## Layout of the sources
 
