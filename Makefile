@@ -126,3 +126,101 @@ gds:
 
 clean:
 	rm -rf build
+
+# ---- DATASHEET PLOTS
+# The datasheet's curves into doc/plots/, each drawn from a named run folder
+# under build/plots/ (at most two ngspice runs at once). The cal_mc plot reads
+# a whole sign-off run's values.csv (SIGNOFF_VALUES), as does the count
+# curve's point at 0.45 V. The count curve needs the model's points as well
+# (MODEL_POINTS, a CSV with the columns vin_v and ones), so it is drawn only
+# when they are given.
+.PHONY: datasheet-plots count-curve plot-count-curve
+PLOTS := build/plots
+SIGNOFF_VALUES ?= build/signoff/inuso/spec/values.csv
+MODEL_POINTS ?=
+COUNT_VIN := 0.15,0.3,0.6,0.75,0.9,1.05
+COUNT_JOBS ?= 2
+
+datasheet-plots: setup gds
+	@mkdir -p $(PLOTS) doc/plots
+	signoff sim $(CONFIG) trim_table --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out $(PLOTS)/trim_table
+	signoff sim $(CONFIG) amp_loop --corner tt --out $(PLOTS)/amp_loop
+	signoff sim $(CONFIG) int_step --corner tt,ss_hot -j 2 --out $(PLOTS)/int_step
+	$(PY) scripts/plot_trim_table.py $(PLOTS)/trim_table doc/plots/trim_table.png
+	$(PY) scripts/plot_amp_loop.py $(PLOTS)/amp_loop doc/plots/amp_loop_tt.png
+	$(PY) scripts/plot_int_step.py $(PLOTS)/int_step doc/plots/int_step.png
+	$(PY) scripts/plot_cal_mc.py $(SIGNOFF_VALUES) doc/plots/cal_mc.png
+	@if [ -n "$(MODEL_POINTS)" ]; then $(MAKE) --no-print-directory plot-count-curve; \
+	else echo "count curve not drawn: give MODEL_POINTS=FILE.csv (vin_v, ones)"; fi
+
+# mod_quiet at tt at six more inputs (about 8 CPU-min each), into
+# doc/results/count_curve.tt.txt with the netlist of each run. signoff sim
+# exits 1 here, since it holds every input to row count_typ (48 +- 2, at
+# 0.45 V alone); the target fails where an input has no count.
+count-curve: setup gds
+	@mkdir -p doc/results $(PLOTS)
+	@/usr/bin/time -f "cpu mod_quiet tt, 6 inputs: %U s user, %S s system, %e s wall (-j $(COUNT_JOBS))" \
+	  signoff sim $(CONFIG) mod_quiet --corner tt --at vin=$(COUNT_VIN) -j $(COUNT_JOBS) --out $(PLOTS)/count_curve \
+	  > $(PLOTS)/count_curve.txt 2>&1; echo "exit $$?" >> $(PLOTS)/count_curve.txt
+	@{ echo "Written by make count-curve: mod_quiet through signoff sim at tt, trim 0, 128 clocks, V_in = $(COUNT_VIN) V."; \
+	  echo "signoff sim's exit 1 is its verdict on row count_typ, whose 48 +- 2 holds at 0.45 V alone."; \
+	  cat $(PLOTS)/count_curve.txt; \
+	  for run in $(PLOTS)/count_curve/spec/mod_quiet/*/; do \
+	    echo "cells of $$(basename $$run): $$(sed -n 2p $$run/cells.spice)"; \
+	  done; } > doc/results/count_curve.tt.txt
+	@cat doc/results/count_curve.tt.txt
+	$(PY) scripts/plot_runs.py count-curve doc/results/count_curve.tt.txt
+
+plot-count-curve:
+	@test -n "$(MODEL_POINTS)" || { echo "plot-count-curve: give MODEL_POINTS=FILE.csv (vin_v, ones)" >&2; exit 1; }
+	$(PY) scripts/plot_count_curve.py doc/results/count_curve.tt.txt $(MODEL_POINTS) $(SIGNOFF_VALUES) doc/plots/count_curve_tt.png
+
+# --- THE MODEL ------------------------------------------------------------------
+
+.PHONY: model trim-gap-check model-plots
+
+# The model bench at one corner: make model CORNER=ss_hot
+model: setup gds
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+
+# The own check of the trim DAC's fault: cal_mc at tt on the schematic, seed 5
+# (samples 50001 and 50002; the first sits at +0.48 mV with bit 3 on four
+# units, in the gap that this opens). signoff sim exits non-zero and prints
+# "row residual, missed" when a residual exceeds 1.2 mV.
+trim-gap-check: setup
+	signoff sim $(CONFIG) cal_mc --corner tt --samples 2 --seed 5 --schematic -j 2 --out build/trim-gap
+
+# ---- CALIBRATION LOGIC THROUGH ORFS
+# inuso_cal from RTL to GDS on sky130hd under build/flow/ (about 3.5 min on
+# two cores), its slack at the slow and fast corners and its violations, then
+# the routed layout as doc/plots/inuso_cal_layout.png
+.PHONY: cal-flow
+FLOW_GDS := build/flow/results/sky130hd/inuso_cal/base/6_final.gds
+cal-flow:
+	$(PY) scripts/cal_flow.py
+	klayout -zz -r flow/layout_png.py -rd gds=$(FLOW_GDS) \
+	  -rd lyp=$${FLOW_HOME:-/opt/orfs/flow}/platforms/sky130hd/sky130hd.lyp -rd png=doc/plots/inuso_cal_layout.png
+
+# ---- CALIBRATION LOGIC
+# The logic's bench (cocotb cases around the model) and its reset test (RTL
+# and Yosys netlist in Icarus), each through signoff sim into its own run
+# folder; the CPU time is printed after the figures.
+.PHONY: cal-logic cal-reset
+cal-logic: setup
+	/usr/bin/time -f "cpu cal_logic: %U s user, %S s system, %e s wall" \
+	  signoff sim $(CONFIG) cal_logic --out build/logic/cal_logic
+
+cal-reset: setup
+	/usr/bin/time -f "cpu cal_reset: %U s user, %S s system, %e s wall" \
+	  signoff sim $(CONFIG) cal_reset --out build/logic/cal_reset
+
+# The model's curves at tt from a model bench run's parameter file (the whole
+# sign-off's by default): the count against V_in beside mod_quiet's points,
+# and the spectrum of a -6 dBFS sine
+MODEL_RUN ?= build/signoff/inuso/spec/model/tt
+model-plots:
+	@mkdir -p build/model/plots
+	$(PY) model/run.py $(MODEL_RUN)/model_parameters.json --out build/model/plots/tt_results.json \
+	  --sndr --spectrum build/model/plots/tt_spectrum.csv --curve build/model/plots/tt_curve.csv
+	$(PY) scripts/plot_spectrum.py build/model/plots/tt_spectrum.csv build/model/plots/tt_results.json doc/plots/model_spectrum_tt.png
+	$(MAKE) --no-print-directory plot-count-curve MODEL_POINTS=build/model/plots/tt_curve.csv

@@ -123,5 +123,9 @@ let ugf_reset_mhz = ugfb/1e6
 let gm_db = -gma
 let gm_reset_db = -gmb
 print pm_deg ugf_mhz gm_db pm_reset_deg ugf_reset_mhz gm_reset_db
+* loop A's gain for doc/plots (scripts/plot_amp_loop.py)
+set wr_singlescale
+set wr_vecnames
+wrdata amp_loop_t.txt tadb taph
 .endc
 .end

@@ -1,4 +1,5 @@
-* The modulator's bench around inuso_mod, shared by mod_quiet and mod_ripple.
+* The modulator's bench around inuso_mod, shared by mod_quiet, mod_ripple and
+* the model bench.
 * The deck that includes this defines the supply: vsup, an ideal source, and
 * vdd, the modulator's supply pin behind 1 ohm of package and grid.
 * Every signal enters through the source impedance that the architecture
@@ -17,14 +18,8 @@ RCM vcm_s vcm 1k
 * clk: 5 MHz, 50 % duty, rising at t = k/fclk
 VCLK clk_s 0 PULSE(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
 RCLK clk_s clk 50
-* rst_n: low for three clocks, released 2 ns after a rising clk edge, as the
-* calibration logic drives it
-VRST rst_s 0 PWL(0 0 {3/fclk+2n} 0 {3/fclk+3n} {vdd})
-RRST rst_s rst_n 50
-* normal mode, trim code 0: cal, swap and trim4..0 all low
+* trim code 0: trim4..0 all low; rst_n, cal and swap come from the deck
 VLO lo_s 0 0
-RCAL lo_s cal 50
-RSWP lo_s swap 50
 RT0 lo_s trim0 50
 RT1 lo_s trim1 50
 RT2 lo_s trim2 50
@@ -38,4 +33,3 @@ CQN qn 0 2f
 * decisions after reset are discarded, as in the calibration logic)
 .meas tran idd_avg avg i(vsup) from={6/fclk} to={134/fclk}
 .meas tran idd_ua param='-idd_avg*1e6'
-.tran 1n {136/fclk} 0 2n

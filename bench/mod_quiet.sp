@@ -5,6 +5,8 @@ mod_quiet: inuso_mod, 128 clocks after reset, V_in = 0.45 V, trim code 0, quiet 
 .param vdd=1.8 vref=1.2 vcm=0.9 ibias=10u fclk=5meg
 VSUP vsup 0 {vdd}
 .include mod_bench.inc
+.include mod_normal.inc
+.tran 1n {136/fclk} 0 2n
 .save v(clk) v(rst_n) v(q) i(vsup) v(vcm) v(xdut.vo) v(xdut.sum) v(xdut.p1) v(xdut.p2)
 .control
 set num_threads=1

@@ -7,6 +7,8 @@ mod_ripple: inuso_mod, 128 clocks after reset, V_in = 0.45 V, trim code 0, 50 mV
 .param ripple_delay=0
 VSUP vsup 0 PULSE({vdd} {vdd-0.05} {ripple_delay} 1n 1n {0.5/fclk-1n} {1/fclk})
 .include mod_bench.inc
+.include mod_normal.inc
+.tran 1n {136/fclk} 0 2n
 .save v(clk) v(rst_n) v(q) i(vsup)
 .control
 set num_threads=1

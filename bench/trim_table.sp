@@ -103,5 +103,13 @@ while k < 32
   end
   let k = k + 1
 end
+* the table for doc/plots (scripts/plot_trim_table.py)
+setplot new
+let code = const.cv
+let offset_mv = const.osv
+setscale code
+set wr_singlescale
+set wr_vecnames
+wrdata trim_table.txt offset_mv
 .endc
 .end

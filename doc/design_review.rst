@@ -3,7 +3,8 @@ INUSO design review
 
 The architecture was reviewed twice before design work: a first round on
 the plan (R1 to R11), a second on its mismatch, layout and fault plan (R12
-to R17), and two cases on the first transistor cut (S1, S2). Each row gives
+to R17), two cases on the first transistor cut (S1, S2) and one found by
+the logic's bench (S3). Each row gives
 the failing case as the review found it, its severity, the fix, the run that
 covers it and its result. Every figure names its bench, corner and netlist;
 "extracted" means the drawn core (inuso_core) from its layout with the other
@@ -31,8 +32,11 @@ budget fails with margin left elsewhere, low where only a figure moves.
        with its trial at c = −6 counting exactly 2049, 0 mV keeps c = 0, and
        offsets beyond both ends saturate at −16 and +15 and say so: pass.
        trim_table (extracted core): +0.535 mV per code at tt, +0.484
-       ss_cold, +0.589 ss_hot, +0.587 ff_hot. The RTL and its cal_logic
-       cases: not built (signoff/pending).
+       ss_cold, +0.589 ss_hot, +0.587 ff_hot. cal_logic (rtl/inuso_cal.sv
+       in Icarus around the model, 25 cases): the RTL reaches the reference
+       SAR's code with the same trials in the same clocks for 0, ±3 mV,
+       +3.3 mV, ±10 mV (saturating at −16 and +15), 16 seeded offsets, a
+       finite-gain loop and two resets in mid-search: 0 failures.
    * - R2
      - Mid-rail transmission gates are off at ss_cold (V_GS 0.72 V against
        V_T near 0.95 V); int_step, count and pm fail.
@@ -79,8 +83,10 @@ budget fails with margin left elsewhere, low where only a figure moves.
        the transistor loop (extracted core): halves_mv within ±0.55 mV over
        the 160 samples, the C_sa against C_sb mismatch that the swap
        cancels; mode_diff −0.079 to +0.071 mV. sw_ron's decode checks that
-       the half that swap names takes vref (0 errors). The model's 128
-       clocks with swap toggled at clock 64: not built (model bench).
+       the half that swap names takes vref (0 errors). The model bench runs
+       128 counted clocks in calibration mode with swap raised after 64, on
+       the transistors (extracted core) and on the model: 64 ones on both
+       at tt and ff_hot (model, make model).
    * - R6
      - The DAC's edge kicks sum by 0.58 V and vo 0.47 V the wrong way, so
        vo travels 0.8 V; settling takes 80 ns or more at ss_hot.
@@ -127,7 +133,11 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - The model's agreement row is coarse: one count is 9.4 mV of input.
      - medium
      - The model bench also prints veff_error_mv.
-     - Not built: comes with the model bench (signoff/pending).
+     - model bench (make model, extracted core): count_error 0 at tt and
+       ff_hot; veff_error_mv +0.25 mV tt and +0.22 mV ff_hot in normal mode,
+       −0.35 and +0.23 mV in calibration mode. The transistor runs use a
+       default reltol of 1e-3, which moved cal_mc's normal-mode figure by
+       −0.18 mV (design notes); the error is not analysed further.
    * - R12
      - A dummy or a slower edge on one right-plate switch alone leaves
        about 1 fC on the island every clock (4 mV at the input).
@@ -158,8 +168,12 @@ budget fails with margin left elsewhere, low where only a figure moves.
        times.
      - medium
      - An own-command fault on one fixed seed at tt.
-     - Not built: comes with the model bench (signoff/pending,
-       inuso-fault-circuit-model).
+     - signoff/faults/trim_bit3_four_units.patch leaves four of bit 3's
+       units out of spice/inuso_trim.spice, a gap of about 2.7 mV next to
+       code 0. Its own check (``make trim-gap-check``: cal_mc at tt on the
+       schematic, seed 5, two samples) reads a residual of 2.149 mV on
+       sample 50001 (offset +0.481 mV, code −1) and misses the row; the
+       clean copy reads 0.071 and 0.123 mV.
    * - R15
      - A sample calibrated to a negative normal-mode error fails a lone
        max.
@@ -176,7 +190,9 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - The mirror-diode fault (signoff/faults/mirror_diode_x1.patch) is
        caught by the gain row in ``signoff run signoff/inuso_core.toml``.
        The reference SAR with the threshold at 2048 ends the +3.3 mV case
-       at c = −7 (tests/test_model.py). cal_logic's +3.3 mV case: not built.
+       at c = −7 (tests/test_model.py). cal_logic's +3.3 mV case catches
+       signoff/faults/sar_threshold_2048.patch: its trials go (−6, 2049),
+       then (−7, 2047), and it ends at c = −7 (12 failed checks).
    * - R17
      - The plan's trim row had 41 pfets, the netlist 40.
      - low
@@ -207,6 +223,20 @@ budget fails with margin left elsewhere, low where only a figure moves.
        40 samples, within ±0.1 mV): −0.079 to +0.071 mV, met. cal_steps
        without mismatch: +0.023 mV tt, +0.011 ss_cold, +0.036 ss_hot,
        +0.043 ff_hot.
+
+   * - S3
+     - The logic releases mod_rst_n on the rising clk edge, D before the
+       reset clock's phase 2 ends, and inuso_sw gated the sum switch with
+       rst_n directly: the reset clock ended with a whole q = 0 step, so
+       the first decision was not on an emptied integrator, and the
+       threshold of 2049 no longer centred the bracket (the ideal loop's
+       +3 mV case ends at c = −5).
+     - high
+     - inuso_sw takes rst_n through a latch that is transparent in phase 1,
+       so the sum switch stays open through the reset clock's phase 2.
+     - mod_quiet's deck at tt (16 clocks, extracted core): vo − vcm late in
+       phase 1 of the first clock after reset read +113.5 mV before, +1.1 mV
+       after. sw_ron at tt: 0 decode errors of 664, worst R_on 1.72 kΩ.
 
 Calibration mode against normal mode
 ------------------------------------

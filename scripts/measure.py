@@ -100,8 +100,9 @@ def value_at(time, values, when):
     return values[low] + share * (values[high] - values[low])
 
 
-def ones(table, vdd, count=128, discard=2, clk="v(clk)", q="v(q)", rst="v(rst_n)"):
-    """Ones among `count` decisions of q, sampled at the rising clk edges after rst_n rises."""
+def ones(table, vdd, count=128, discard=2, clk="v(clk)", q="v(q)", rst="v(rst_n)", release=-1):
+    """Ones among `count` decisions of q, sampled at the rising clk edges after
+    rst_n rises (its last rise, or the one that release names)."""
     if vdd <= 0:
         raise MeasureError(f"vdd must be positive, not {vdd}")
     time = column(table, "time") if "time" in table else table[next(iter(table))]
@@ -109,7 +110,9 @@ def ones(table, vdd, count=128, discard=2, clk="v(clk)", q="v(q)", rst="v(rst_n)
     released = crossings(time, column(table, rst), half)
     if not released:
         raise MeasureError("rst_n never rises")
-    edges = [edge for edge in crossings(time, column(table, clk), half) if edge > released[-1]]
+    if not -len(released) <= release < len(released):
+        raise MeasureError(f"rst_n rises {len(released)} times, so it has no rise {release}")
+    edges = [edge for edge in crossings(time, column(table, clk), half) if edge > released[release]]
     if len(edges) < discard + count:
         raise MeasureError(f"{len(edges)} rising clk edges after reset, fewer than {discard} + {count}")
     total = 0

@@ -3,7 +3,7 @@
 * their top plates join at the right plate rp; C_i = 8 MIM units from sum
 * (top plates) to vo (bottom plates, driven by the amplifier).
 *   rp  -> vcm  while p1              (bootstrapped nfet, boost on vcm)
-*   rp  -> sum  while p2 AND rst_n    (bootstrapped nfet, boost on vcm)
+*   rp  -> sum  while p2 AND rst_n of phase 1 (bootstrapped nfet, boost on vcm)
 *   vo  -> sum  while p1 AND NOT rst_n (bootstrapped nfet, boost on vo)
 *   la, lb -> vin  while p1d AND NOT cal          (bootstrapped nfets, boost on vin)
 *   la -> vref while p1d.cal.NOT swap OR p2d.q     (pfet)
@@ -41,6 +41,20 @@ XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends inuso_sw_invslow
+
+.subckt inuso_sw_latch d en enb qb vdd vss
+* static latch, transparent while en is high: minimum transmission gates,
+* each open while the other is shut, so the feedback never fights the input
+XTN d en n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTP d enb n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIQ n qb vdd vss inuso_sw_inv
+XIF qb f vdd vss inuso_sw_inv
+XFN f enb n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP f en n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* estimated wire loads
+CWN n vss 1f
+CWF f vss 1f
+.ends inuso_sw_latch
 
 .subckt inuso_sw_nand2 a b y vdd vss
 * series nfets doubled to match the inverter's pull-down
@@ -161,8 +175,13 @@ XBVCM vcm gvcm p1 p1b vdd vss inuso_sw_bst
 * vcm it is weakest with sum at 1.2 V: 4.2 kOhm at ss_cold, 1.57 V
 XMSUM rp gsum sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBSUM vcm gsum asum asumb vdd vss inuso_sw_bst
-* asum = p2 AND rst_n: the sum switch stays open through reset
-XIRB rst_n rstb vdd vss inuso_sw_inv
+* asum = p2 AND rst_n as it was in phase 1: the sum switch stays open
+* through the whole phase 2 of a reset clock. The logic releases rst_n on the
+* rising clk edge, D before that phase 2 ends; taken directly, rst_n closed
+* the sum switch for the rest of it and the reset clock ended with a whole
+* q = 0 step (113 mV on vo at tt), so the first decision after reset was not
+* on an empty integrator.
+XLRST rst_n p1 p1b rstb vdd vss inuso_sw_latch
 XNSUM p2b rstb asum vdd vss inuso_sw_nor2
 XISUM asum asumb vdd vss inuso_sw_inv
 * reset switch across C_i: 1/0.15 um; its boost capacitor hangs on vo, which

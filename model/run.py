@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import dataclasses
+import json
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import loop as model  # noqa: E402
+import spectrum  # noqa: E402
+
+# Each mode's run, as the model bench's transistor runs drive it: three reset
+# clocks, two discarded decisions, 128 counted and one clock more for the end
+# state; in calibration mode swap rises after 64 counted decisions
+RESET_CLOCKS = 3
+DISCARDED = 2
+COUNTED = 128
+SWAP_AFTER = 64
+CLOCKS = RESET_CLOCKS + DISCARDED + COUNTED + 1
+FIRST = RESET_CLOCKS + DISCARDED
+LAST = FIRST + COUNTED - 1
+SWAP_AT = FIRST + SWAP_AFTER
+
+# SNDR record: 2^20 clocks, a -6 dBFS sine at bin 43 (205 Hz at 5 MHz), a 1 kHz band
+RECORD = 2 ** 20
+SIGNAL_BIN = 43
+BAND = 1e3
+AMPLITUDE_DBFS = -6
+
+
+def schedule(cal):
+    """(reset, swap) of every clock of one mode's run."""
+    return [(n < RESET_CLOCKS, int(cal and n >= SWAP_AT)) for n in range(CLOCKS)]
+
+
+def mean_input(q, v, first, last, loop):
+    """The mean effective input over clocks first .. last from the loop
+    equation: the ones plus the state's change, less the leak."""
+    n = last - first + 1
+    ones = sum(q[first:last + 1])
+    drift = v[last + 1] - v[first] - (loop.p - 1) * sum(v[first:last + 1])
+    return loop.v_ref * ones / n + drift / (loop.k * n)
+
+
+def one_mode(loop, cal):
+    """Ones and mean effective input of one mode's run of the model."""
+    modulator = model.Modulator(loop)
+    q, v = [], []
+    for reset, swap in schedule(cal):
+        v.append(modulator.v)
+        q.append(modulator.clock(cal, swap, 0, reset))
+    return sum(q[FIRST:LAST + 1]), mean_input(q, v, FIRST, LAST, loop)
+
+
+def two_modes(loop):
+    return {"normal": one_mode(loop, False), "cal": one_mode(loop, True)}
+
+
+def sine_record(loop):
+    """The model's bitstream for the SNDR sine."""
+    amplitude = loop.v_ref / 2 * 10 ** (AMPLITUDE_DBFS / 20)
+    n = np.arange(RECORD)
+    v_in = loop.v_ref / 2 + amplitude * np.sin(2 * np.pi * SIGNAL_BIN * n / RECORD)
+    q, _ = model.simulate(loop, v_in + loop.v_eff(0) - loop.v_in)
+    return q
+
+
+def sndr(loop):
+    return spectrum.sndr(loop.v_ref * sine_record(loop), loop.fclk, SIGNAL_BIN, BAND)
+
+
+def count_curve(loop, inputs):
+    """Ones of 128 counted clocks in normal mode at each V_in."""
+    return [one_mode(dataclasses.replace(loop, v_in=v_in), False)[0] for v_in in inputs]
+
+
+CURVE_INPUTS = [round(0.05 * n, 3) for n in range(1, 24)]     # 0.05 .. 1.15 V
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The INUSO loop model on a parameter file from the model bench")
+    parser.add_argument("parameters", help="JSON parameter file")
+    parser.add_argument("--out", required=True, help="file for the results (JSON), written only when every step passes")
+    parser.add_argument("--sndr", action="store_true", help="also the SNDR of a -6 dBFS sine in a 1 kHz band")
+    parser.add_argument("--spectrum", help="CSV of the sine's in-band spectrum (frequency_hz, power_dbfs)")
+    parser.add_argument("--curve", help="CSV of the count against V_in (vin_v, ones)")
+    args = parser.parse_args(argv)
+    try:
+        loop, about = model.read_parameters(args.parameters)
+        found = two_modes(loop)
+        results = {"normal_ones": found["normal"][0], "normal_veff_v": found["normal"][1],
+                   "cal_ones": found["cal"][0], "cal_veff_v": found["cal"][1]}
+        if args.sndr or args.spectrum:
+            record = loop.v_ref * sine_record(loop)
+            results["sndr_db"] = float(spectrum.sndr(record, loop.fclk, SIGNAL_BIN, BAND))
+            power = spectrum.hann_spectrum(record)
+            full_scale = (loop.v_ref / 2) ** 2 / 2
+            top = int(4 * BAND * RECORD / loop.fclk)
+            rows = [(k * loop.fclk / RECORD, 10 * np.log10(max(power[k], 1e-30) / full_scale)) for k in range(1, top)]
+        if args.curve:
+            curve = list(zip(CURVE_INPUTS, count_curve(loop, CURVE_INPUTS)))
+    except (model.ModelError, spectrum.SpectrumError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    if args.spectrum:
+        with open(args.spectrum, "w", newline="") as stream:
+            csv.writer(stream).writerows([("frequency_hz", "power_dbfs"), *((f"{f:.4f}", f"{p:.3f}") for f, p in rows)])
+    if args.curve:
+        with open(args.curve, "w", newline="") as stream:
+            csv.writer(stream).writerows([("vin_v", "ones"), *curve])
+    pathlib.Path(args.out).write_text(json.dumps(results | {"about": about}, indent=1) + "\n")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

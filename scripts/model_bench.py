@@ -1,0 +1,244 @@
+#!/usr/bin/env python3
+import argparse
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "scripts"))
+import cal_mc  # noqa: E402
+import loop as model  # noqa: E402
+import measure  # noqa: E402
+import run as model_run  # noqa: E402
+
+BENCH = ROOT / "bench"
+PARENT = ROOT / "spice" / "inuso_mod.spice"
+V_IN = 0.45
+
+# The transistor runs take mod_quiet's setting, a 2 ns maximum step with the
+# default tolerances. A 5 ns step, within 0.07 mV of 0.1 ns over 16 clocks
+# at tt, lost the integrator at ss_cold (design notes).
+TRANSIENT = ".tran 1n {%d/fclk} 0 2n" % (model_run.CLOCKS + 1)
+STATE_BEFORE_P1_FALLS = 3e-9        # s; vo has settled in phase 1 by then
+MODES = {"normal": "mod_normal.inc", "cal": "model_cal.inc"}
+
+# 1/f fit of the input-referred density S(f) = S_w + K/f, and the white
+# part's sampled variance, from the .noise run
+FIT_BAND = (1.0, 1e6)               # Hz
+WHITE_FROM = 1e3                    # Hz
+
+
+class BenchError(Exception):
+    pass
+
+
+# --- DECKS --------------------------------------------------------------------
+
+def parent_without_includes():
+    """inuso_mod's subcircuit alone: its blocks come from the netlist given."""
+    text = PARENT.read_text()
+    return "".join(line for line in text.splitlines(keepends=True) if not re.match(r"(?i)\s*\.include\b", line))
+
+
+def modulator_deck(told, folder, mode):
+    parent = folder / "inuso_mod_parent.inc"
+    parent.write_text(parent_without_includes())
+    bench = (BENCH / "mod_bench.inc").read_text()
+    if not re.search(r"(?m)^\.param vin=%g\s*$" % V_IN, bench):
+        raise BenchError(f"bench/mod_bench.inc does not set vin = {V_IN} V")
+    saved = "v(clk) v(rst_n) v(q) v(vcm) v(xdut.vo) v(xdut.p1)"
+    body = [f'.include "{parent}"', "VSUP vsup 0 {vdd}", f'.include "{BENCH / "mod_bench.inc"}"',
+            f'.include "{BENCH / MODES[mode]}"', f".save {saved} i(vsup)", TRANSIENT,
+            ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata model_{mode}.txt {saved}", "quit", ".endc"]
+    path = folder / f"model_{mode}.sp"
+    path.write_text(cal_mc.deck(f"model bench: inuso_mod at {told['corner']}, {mode} mode",
+                                told["header"], told["netlist"], body))
+    return path
+
+
+def run_side_by_side(paths):
+    """ngspice on each deck at once, one thread each; the CPU seconds of all.
+    Each deck's messages go to a file of their own, as in cal_mc."""
+    before = cal_mc.children_cpu()
+    started = []
+    for path in paths:
+        out, err = open(path.with_suffix(".log"), "w"), open(path.with_suffix(".err"), "w")
+        started.append((path, subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=err),
+                        out, err))
+    for path, process, out, err in started:
+        process.wait()
+        out.close()
+        err.close()
+    for path, process, _, _ in started:
+        text = path.with_suffix(".log").read_text(errors="replace")
+        if process.returncode != 0:
+            raise BenchError(f"ngspice exited with {process.returncode} on {path}; see {path.with_suffix('.log')}")
+        if trouble := cal_mc.failures(text + path.with_suffix(".err").read_text(errors="replace")):
+            raise BenchError(f"ngspice on {path}: {trouble[0]}")
+    return cal_mc.children_cpu() - before
+
+
+def noise_deck(told, folder):
+    path = folder / "model_noise.sp"
+    path.write_text(cal_mc.deck(f"model bench: amplifier noise at {told['corner']}", told["header"], told["netlist"],
+                                [f'.include "{BENCH / "model_noise.inc"}"']))
+    return path
+
+
+# --- MEASUREMENTS ---------------------------------------------------------------
+
+def transistor_clocks(table, vdd, fclk):
+    """q of each clock's decision (taken at the next rising clk edge) and the
+    integrator's state vo - vcm late in each clock's phase 1, by clock."""
+    time = measure.column(table, "time")
+    half = vdd / 2
+    released = measure.crossings(time, measure.column(table, "v(rst_n)"), half)
+    if [round(t * fclk) for t in released] != [model_run.RESET_CLOCKS]:
+        raise BenchError(f"rst_n rises at {[f'{t * 1e9:.1f}' for t in released]} ns, "
+                         f"not once just after clock {model_run.RESET_CLOCKS}")
+    q, v = {}, {}
+    for edge in measure.crossings(time, measure.column(table, "v(clk)"), half):
+        level = measure.value_at(time, measure.column(table, "v(q)"), edge)
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise BenchError(f"q is {level:.3f} V at the clk edge at {edge * 1e9:.1f} ns, neither 0 nor 1")
+        q[round(edge * fclk) - 1] = int(level > half)
+    vo, vcm = measure.column(table, "v(xdut.vo)"), measure.column(table, "v(vcm)")
+    for fall in measure.crossings(time, measure.column(table, "v(xdut.p1)"), half, rising=False):
+        when = fall - STATE_BEFORE_P1_FALLS
+        v[math.floor(when * fclk)] = measure.value_at(time, vo, when) - measure.value_at(time, vcm, when)
+    return q, v
+
+
+def transistor_mode(q, v, loop):
+    """Ones and mean effective input of one mode's transistor run."""
+    first, last = model_run.FIRST, model_run.LAST
+    if missing := [n for n in range(first, last + 2) if n not in v or (n <= last and n not in q)]:
+        raise BenchError(f"the transistor run has no decision or state at clocks {missing[:4]}")
+    qs = [q.get(n, 0) for n in range(last + 2)]
+    vs = [v.get(n, 0.0) for n in range(last + 2)]
+    return sum(qs[first:last + 1]), model_run.mean_input(qs, vs, first, last, loop)
+
+
+def noise_fit(table):
+    """S_w (V^2/Hz), K (V^2) of the input-referred density S_w + K/f, and the
+    white part's variance at the output in unity feedback (V^2), which is
+    what one sample takes from the amplifier."""
+    frequency = np.array(measure.column(table, "frequency"))
+    inoise = np.array(measure.column(table, "inoise_spectrum")) ** 2
+    onoise = np.array(measure.column(table, "onoise_spectrum")) ** 2
+    band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
+    if band.sum() < 10:
+        raise BenchError(f"the noise run holds {band.sum()} points between {FIT_BAND[0]} and {FIT_BAND[1]} Hz")
+    # least squares on the relative error: 1 = S_w/S + K/(f S)
+    design = np.column_stack([1 / inoise[band], 1 / (frequency[band] * inoise[band])])
+    (white, flicker), *_ = np.linalg.lstsq(design, np.ones(band.sum()), rcond=None)
+    if -1e-9 * white * FIT_BAND[1] < flicker < 0:
+        flicker = 0.0               # rounding of a density with no 1/f part
+    if not (white > 0 and flicker >= 0):
+        raise BenchError(f"the noise fit gives S_w = {white:.3g} V^2/Hz and K = {flicker:.3g} V^2")
+    upper = frequency >= WHITE_FROM
+    excess = np.clip(onoise[upper] - flicker / frequency[upper], 0, None)
+    sampled = float(np.sum((excess[1:] + excess[:-1]) / 2 * np.diff(frequency[upper])))
+    return float(white), float(flicker), sampled
+
+
+# --- THE BENCH ------------------------------------------------------------------
+
+def parameters(told, folder):
+    """The model's Loop at this corner from the block runs, and their notes."""
+    table, loop_back, bias_table, table_seconds = cal_mc.simulate_table(told, folder)
+    reads, c_sa, c_sb, c_i, bias_steps, steps_seconds = cal_mc.simulate_steps(told, folder, "chosen")
+    a = cal_mc.gain(loop_back)
+    steps = cal_mc.extract(reads, told["vref"], (c_sa + c_sb) / c_i / a)
+    _, scale = cal_mc.trim_scale(table, steps)
+    table = [table[16] + scale * (value - table[16]) for value in table]
+    loop = cal_mc.sample_loop(table, steps, c_sa, c_sb, c_i, a, told["vref"], told["temp"], 1)
+
+    text, noise_seconds = cal_mc.run(noise_deck(told, folder))
+    white, flicker, sampled = noise_fit(measure.read_table(folder / "model_noise.txt"))
+    ktc = model.kt_noise(c_sa + c_sb, told["temp"])
+    loop = dataclasses.replace(loop, v_in=V_IN, noise=math.sqrt(ktc ** 2 + sampled), flicker=flicker,
+                               fclk=told["fclk"])
+    about = {
+        "corner": told["corner"],
+        "runs": "trim table (DC) and the loop's step pairs of cal_mc, nominal; the amplifier's .noise",
+        "noise": "an estimate: kT/C of C_s plus the amplifier's .noise in unity feedback, white and 1/f",
+        "gain_db": 20 * math.log10(a), "c_i": c_i, "trim_scale": scale,
+        "noise_ktc_v": ktc, "noise_amp_white_v": math.sqrt(sampled), "density_white_v2_hz": white,
+    }
+    seconds = table_seconds + steps_seconds + noise_seconds
+    return loop, about, seconds
+
+
+def measure_corner(told):
+    folder = pathlib.Path(told["dir"])
+    loop, about, parameter_seconds = parameters(told, folder)
+    path = folder / "model_parameters.json"
+    model.write_parameters(path, loop, about)
+    loop, _ = model.read_parameters(path)
+
+    transient_seconds = run_side_by_side([modulator_deck(told, folder, mode) for mode in MODES])
+    transistor = {}
+    for mode in MODES:
+        table = measure.read_table(folder / f"model_{mode}.txt")
+        transistor[mode] = transistor_mode(*transistor_clocks(table, told["vdd"], told["fclk"]), loop)
+    predicted = model_run.two_modes(loop)
+    sndr = model_run.sndr(loop)
+
+    halves = {"normal": V_IN, "cal": loop.v_ref / 2}
+    figures = {}
+    for mode, prefix in (("normal", ""), ("cal", "cal_")):
+        (ones_t, veff_t), (ones_m, veff_m) = transistor[mode], predicted[mode]
+        figures |= {
+            f"{prefix}ones_transistor": ones_t, f"{prefix}ones_model": ones_m,
+            f"{prefix}count_error": abs(ones_m - ones_t),
+            f"{prefix}veff_transistor_mv": (veff_t - halves[mode]) * 1e3,
+            f"{prefix}veff_model_mv": (veff_m - halves[mode]) * 1e3,
+            f"{prefix}veff_error_mv": (veff_m - veff_t) * 1e3,
+        }
+    inband = math.sqrt(loop.noise ** 2 * 2 * model_run.BAND / loop.fclk
+                       + loop.flicker * math.log(model_run.BAND * model_run.RECORD / loop.fclk))
+    figures |= {
+        "sndr_db": sndr, "noise_inband_uv": inband * 1e6, "noise_clock_uv": loop.noise * 1e6,
+        "flicker_v2": loop.flicker, "gain_db": about["gain_db"], "k": loop.k,
+        "offset_mv": (loop.v_os + loop.charge_normal) * 1e3,
+        "cpu_parameters_s": parameter_seconds, "cpu_transient_s": transient_seconds,
+    }
+    return figures
+
+
+def environment():
+    told = cal_mc.environment()
+    for name in ("VDD", "FCLK"):
+        try:
+            told[name.lower()] = float(os.environ[f"SIGNOFF_{name}"])
+        except (KeyError, ValueError):
+            raise BenchError(f"SIGNOFF_{name} is missing or not a number")
+    return told
+
+
+def main(argv=None):
+    argparse.ArgumentParser(description="The model bench: block parameters, a transistor run in both modes, the model").parse_args(argv)
+    try:
+        figures = measure_corner(environment())
+    except (BenchError, cal_mc.BenchError, measure.MeasureError, model.ModelError, OSError) as trouble:
+        print(f"model bench: {trouble}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime + cal_mc.children_cpu()
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,9 +13,11 @@ cancels.
 This state: the six analog blocks are transistor netlists; the amplifier
 with its trim DAC (inuso_core) is drawn (layout/inuso_core.py) and simulated
 as extracted from its layout in every row that holds it. Mismatch is closed
-by cal_mc (40 samples at each corner) on the loop equation of model/loop.py.
-The calibration logic (inuso_cal), the model bench and the datasheet are not
-built yet: signoff/pending lists them.
+by cal_mc (40 samples at each corner) on the loop equation of model/loop.py,
+and the model bench compares that model with the transistors at every
+corner. The calibration logic (rtl/inuso_cal.sv) is checked around the
+model in Icarus (cal_logic, cal_reset) and goes through the kit's stock
+OpenROAD flow (cal_flow). The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -67,8 +69,13 @@ fixed-seed samples at each corner.
 | offset_before (stretch, printed): worst \|offset\| of 40 | – | 2.71 | 2.90 | 2.77 | 2.52 | cal_mc |
 | trim_sign (own row): integrator's trim step, +15 against 0, least of 40 | ≥ +0.25 mV per code | +0.540 | +0.475 | +0.594 | +0.595 | cal_mc |
 | mode_diff (own row): calibration less normal mode, range of 40 | within ±0.1 mV | +0.011 to +0.035 | −0.079 to −0.030 | +0.017 to +0.032 | +0.009 to +0.071 | cal_mc |
-| model_match, sndr | ≤ 1 count; ≥ 78 dB (stretch) | not built | | | | model |
-| cal_clocks, cal_bench, cal_reset, slack, route_drc | see the specification | not built | | | | cal_logic, cal_reset, cal_flow |
+| model_match: model count against the transistor count, 128 clocks at 0.45 V | ≤ 1 | 0 | 0 | 0 | 0 | model |
+| sndr (stretch): 1 kHz band, −6 dBFS, model (noise an estimate) | ≥ 78 dB | 84.9 | 86.3 | 84.4 | 83.4 | model |
+| cal_clocks: rst_n's release to done, worst case of the logic bench | ≤ 25,000 | 20,498 (no corner) | | | | cal_logic |
+| cal_bench: failed checks of the logic bench around the model | 0 | 0 of 25 cases (no corner) | | | | cal_logic |
+| cal_reset: unknown output bits after reset, RTL and synthesised netlist | 0 | 0 (no corner) | | | | cal_reset |
+| setup_slack, hold_slack: routed logic, 5 % derate (ns) | ≥ 0 | 12.081 setup (slow), 0.157 hold (fast) | | | | cal_flow |
+| route_drc: routing DRC and antenna violations | 0 | 0 | | | | cal_flow |
 
 cal_mc's found codes span −3 to +7 (ss_cold) and none saturates; the
 residual is a model figure on each sample's transistor-measured trim table,
@@ -103,21 +110,27 @@ the crossings and the ripple's phase sweep.
 ## Using it
 
 Tools the project needs: ngspice, KLayout's Python module (for the layout
-script), Magic and netgen (through signoff), the SKY130 kit at $PDK_ROOT,
-Python 3 with pytest, numpy and matplotlib (scripts/setup.sh installs the
-Python packages from Debian where they are missing), and **`signoff`**, the
-machine's sign-off command, which supplies the kit's models and corners to
-every bench and judges the rows, the layout's DRC and LVS and the faults.
-Only a `signoff run` whose last line is **SIGNOFF PASS** is signed off;
-SIGNOFF OPEN means that what failed is listed in signoff/pending.
+script), Magic and netgen (through signoff), Icarus Verilog, Yosys and
+OpenROAD with ORFS at $FLOW_HOME (for the logic), the SKY130 kit at
+$PDK_ROOT, Python 3 with pytest, numpy, scipy and matplotlib
+(scripts/setup.sh installs them from Debian where they are missing, and
+cocotb 2.1.0 from PyPI into build/venv), and **`signoff`**, the machine's
+sign-off command, which supplies the kit's models and corners to every bench
+and judges the rows, the layout's DRC and LVS and the faults. Only a
+`signoff run` whose last line is **SIGNOFF PASS** is signed off; SIGNOFF
+OPEN means that what failed is listed in signoff/pending.
 
     make count                        # the main job: mod_quiet at tt, prints ones and idd_ua
     make test                         # the project's own tests (measurements, model, netlist rules)
     make gds                          # the drawn core: build/gds/inuso_core.gds and its PNG
     make sim BENCH=int_step CORNER=ss_hot   # one bench at one corner
+    make model CORNER=ss_hot          # the model against the transistors at one corner
+    make cal-logic cal-reset cal-flow # the calibration logic's benches and its flow
+    make trim-gap-check               # the own check of the trim DAC's planted fault
     make signoff                      # the whole sign-off of the modulator
     make review review-corners review-ron   # the design-review benches, into doc/results/
     make crossings ripple-sweep cal-steps cal-mc-setting   # longer runs, into doc/results/
+    make count-curve datasheet-plots model-plots   # the datasheet's runs and plots
     make plot                         # doc/plots/mod_quiet_tt.png
 
 CI (.ci/run) installs what it uses, runs `make test`, draws the core, runs
@@ -138,10 +151,18 @@ of one thread.
 - bench/: plain ngspice decks, one for each row and for each review bench;
   cal_mc's decks (cal_mc_table.inc, cal_mc_steps.inc) are run by
   scripts/cal_mc.py.
-- model/loop.py: the loop equation and the reference SAR (tests/test_model.py).
+- model/: loop.py (the loop equation, its noise, the reference SAR and the
+  parameter file), run.py (the model's runs: both modes, the SNDR record,
+  the count curve), spectrum.py; scripts/model_bench.py takes the
+  parameters from block runs and compares the model with the transistors.
+- rtl/inuso_cal.sv: the calibration logic; bench/cal_logic/ (cocotb around
+  the model) and bench/cal_reset_tb.sv are its benches, run by
+  scripts/cal_logic.py and scripts/cal_reset.py.
+- flow/: the ORFS configuration, constraints and the per-corner timing
+  script; scripts/cal_flow.py runs the flow in build/flow/ and reads it.
 - scripts/: measure.py (the count of ones and the settling time), cal_mc.py
-  (one mismatch sample's calibration), with tests in tests/.
+  (one mismatch sample's calibration), the plots, with tests in tests/.
 - signoff/: the configurations, the locked limits (an exact copy), the
   faults' patches and pending.
-- doc/: design_review.rst, design-notes.md (each design failure, its cause
-  and fix), results/, plots/.
+- doc/: datasheet.md, design_review.rst, design-notes.md (each design
+  failure, its cause and fix), results/, plots/.

@@ -296,3 +296,130 @@ extracted subcircuit (126 devices with the tied dummies, 178 capacitors),
 and run.sp holds no `.subckt inuso_core` of its own: signoff dropped the
 schematic copy, and inuso_mod's XCORE takes the extracted one. inuso_amp
 and inuso_trim are still defined in run.sp, but nothing instantiates them.
+
+## Model
+
+The model (model/loop.py, model/run.py) is the per-clock loop equation with
+the leak p from the amplifier's DC gain, k from the loop's step pairs, the
+trim table, C_sa and C_sb, the normal- and calibration-mode charge terms,
+kT/C of C_s and the amplifier's noise. The model bench
+(scripts/model_bench.py) takes every parameter at its corner from cal_mc's
+trim table and step pairs without mismatch and from a .noise run of the
+amplifier, writes them to model_parameters.json in its run folder, reads
+them back through the model's own checks, and compares the model with two
+transistor runs of inuso_mod (normal mode at V_in = 0.45 V, and calibration
+mode with swap raised after 64 counted decisions), each 128 counted clocks.
+
+**The model deck ran mod_quiet's transient** (model, tt). bench/mod_bench.inc
+held mod_quiet's `.tran 1n {136/fclk} 0 2n`, and ngspice kept it over the
+model deck's own 5 ns line, so the first model runs integrated at 2 ns.
+Fix: the `.tran` line moved into mod_quiet.sp and mod_ripple.sp.
+
+**idd_ua failed in the model deck** (model, tt). The deck saved only the
+nodes that it reads, so mod_bench.inc's idd measure found no i(vsup) and
+printed "failed", which the bench treats as a failed run. Fix: the deck
+saves i(vsup) too.
+
+**Cost over the plan** (model, tt, extracted core). Both transient runs at
+mod_quiet's 2 ns setting took 1870 CPU-s together with the parameter runs,
+where the architecture gives the model bench 8 CPU-min a corner. A point of
+the transient costs about 20 ms (about 700 BSIM4 devices with the extracted
+core), and a clock needs 60 to 160 points at the phase edges whatever the
+maximum step. The two modes run side by side in two ngspice processes, so
+that no single run comes near the limit of 20 min. The budget is not met.
+
+**A 5 ns step lost the integrator at ss_cold** (model, ss_cold, extracted
+core). Over 16 clocks at tt a 5 ns maximum step read the integrator's state
+within 0.07 mV of a run at 0.1 ns and reltol 1e-4, at 70 % of the CPU time
+of 2 ns. At ss_cold the same setting took vo up by 170 mV on a decision of
+q = 1 and then to the rail (all ones), with and without the reset latch,
+while the 2 ns step ran correctly (12-clock runs of the model deck). Fix:
+the model deck keeps mod_quiet's 2 ns step, whose count holds at every
+corner in mod_ripple.
+
+**Noise is an upper estimate.** The .noise run holds the amplifier in unity
+feedback with only the comparator's input as its load, so its white noise
+spreads over more than 100 MHz. Integrated there it gives 334 µV a sample
+(tt), against about 120 µV over the phase-2 loop's bandwidth (its loop
+gain crosses over at 44 MHz, amp_loop at tt, extracted core) with a white
+density of 2e-16 V²/Hz. The estimate is used as it is,
+so the printed SNDR errs low. The 1/f part (about 2.1e-11 V² at tt) gives
+10.6 µV in the 1 kHz band.
+
+## Calibration logic flow
+
+inuso_cal goes from RTL to GDS through the kit's stock ORFS flow on
+sky130hd (flow/config.mk, flow/inuso_cal.sdc), and flow/corner_sta.tcl then
+times the routed design at one corner at a time, with parasitics extracted
+by that corner's own calibre rules and the 5 % derate. scripts/cal_flow.py
+runs both and reads the reports (make cal-flow, or the cal_flow bench). The
+figures below are from cal_flow through `signoff sim` on the routed layout:
+2372 µm² of cells in a 69 × 68 µm core, 3.4 min and 273 CPU-s on two cores.
+
+| Figure | slow (ss_n40C_1v60, max RC) | fast (ff_n40C_1v95, min RC) |
+|---|---|---|
+| setup slack | 12.081 ns | 17.795 ns |
+| hold slack | 0.644 ns | 0.157 ns |
+
+The worst setup path is q, which arrives 80 ns after the falling edge, through
+the 13-bit count and its compare into u. The worst hold path lies between
+the reset synchroniser's two flops. The detailed router ends with 0
+violations, and the final design has 0 DRC markers and 0 antenna
+violations.
+
+**Parasitics never reached the timer** (cal_flow, slow corner). The first
+timing script ran extract_parasitics and then report_checks. OpenRCX keeps
+what it extracts in the database, so OpenSTA timed 207 unannotated drivers
+without any wire load. Fix: the script writes the SPEF and reads it back,
+and cal_flow.py refuses a report in which a driver with a load has no
+parasitics.
+
+**Drivers with nothing to annotate** (cal_flow, both corners). After that
+fix 5 drivers stayed unannotated: an unused half-adder sum, the clock
+tree's three dummy loads and the unused output of a tie cell. None of them
+drives a load. Fix: only unannotated drivers whose net has a load are
+counted, and that count must be 0.
+
+**Slow view at the wrong temperature** (cal_flow). The first slow corner
+was ss_100C_1v60. At 1.60 V the cold view is the slower one (temperature
+inversion): on the routed design ss_n40C_1v60 gives 12.081 ns of setup
+slack against 12.932 ns. Fix: the slow corner is ss_n40C_1v60, the
+temperature of the modulator's ss_cold corner. At 1.95 V the cold view is
+the faster one (0.157 against 0.170 ns of hold slack), so the fast corner
+is ff_n40C_1v95.
+
+**check_drc not found** (cal_flow, final checks). In this OpenROAD the
+detailed router's checker exists only as drt::check_drc. It prints no
+count, and an empty report cannot be told from a check that did not run.
+Fix: flow/final_checks.tcl calls drt::check_drc and takes the count from
+the database's DRC marker category, which must exist.
+
+## Calibration logic
+
+**The reset clock ended with a step** (inuso_sw with the logic's reset
+timing). inuso_cal releases mod_rst_n just after the rising clk edge that
+ends the reset clock. The phases lag clk by D, so that edge comes D (45 to
+74 ns) before the reset clock's phase 2 ends. inuso_sw gated the sum switch
+with rst_n directly, so the switch closed for the rest of that phase 2 and
+the integrator took a whole q = 0 step. In mod_quiet's bench at tt (16
+clocks, extracted core, maxstep 5 ns) vo − vcm read +113.5 mV late in
+phase 1 of the first clock after reset, k·V_in for V_in = 0.45 V. The model
+and the reference SAR take no step in the reset clock, and the threshold of
+2049 is centred for an emptied integrator. With the step put into the model
+the ideal loop's search ended one code high (+3 mV on c = −5, 0 mV on
+c = +1), and a scratch model run (not committed) moved 84 of 280 offsets
+from −7 to +7 mV to another code, worst residual 0.55 mV against 0.40 mV.
+Fix: inuso_sw takes rst_n through a static latch that is transparent in
+phase 1 (inuso_sw_latch), so the sum switch stays open through the whole
+phase 2 of a reset clock. The same bench then read +1.1 mV at that clock.
+Benches that release rst_n in the middle of phase 1 (int_step, cal_mc,
+cal_steps) see no change. sw_ron's decode table still holds, because each
+phase 2 there follows a phase 1 with the same rst_n.
+
+**cocotb's Python clock** (cal_logic). With cocotb's default clock, a Python
+coroutine, and writes held for the next read-write phase, the bench took
+141 CPU-s for its 25 cases, and a bare wait for the falling edge cost 145 µs
+a clock. Fix: the clock runs in cocotb's GPI layer and q is written at once
+(COCOTB_TRUST_INERTIAL_WRITES). This is safe because q is driven on the
+falling edge, half a clock before the RTL takes it. The bench now takes
+72 CPU-s.

@@ -1,0 +1,266 @@
+# INUSO datasheet
+
+INUSO is a first-order switched-capacitor delta-sigma modulator on SKY130
+for slow housekeeping and sensor voltages on a mixed-signal SoC. It measures
+and trims its own input offset at start-up, and its main figure is a residual
+input offset of at most 1.2 mV after calibration. The modulator (inuso_mod)
+is six transistor blocks built from nfet_01v8, pfet_01v8 and cap_mim_m3_1.
+The calibration logic (inuso_cal) is SystemVerilog, synthesised onto
+sky130_fd_sc_hd.
+
+Each clock the integrator takes a step of (C_s/C_i)(V_in − V_REF·q), with
+C_s/C_i = 1/4, and q = 1 when vo is above vcm. The density of ones in q is
+V_in/V_REF. With V_REF = 1.2 V, 0.45 V gives 48 ones in 128 clocks.
+
+Every figure below names its bench, its corner and its netlist, which is one
+of these:
+
+- **extracted**: inuso_core (the amplifier with its trim DAC) extracted
+  from its layout, the other blocks from their SPICE netlists. signoff's
+  own tables print "schematic" for such rows, because those blocks have no
+  layout.
+- **schematic**: the blocks' SPICE netlists alone, with estimated wire loads.
+- **model**: the loop equation of the Python model, on parameters that
+  transistor runs measured.
+
+Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, −40 C), ss_hot (1.62 V, 85 C),
+ff_hot (1.98 V, 85 C). Every corner has V_REF = 1.2 V, V_cm = 0.9 V, a 10 µA
+bias current and a 5 MHz clock.
+
+## Block diagram
+
+```
+            +----------------------------- inuso_mod -------------------------------+
+ vin   ---->| inuso_sw: C_sa, C_sb (125 fF each), C_i (1 pF), 1 pF on vin,          |
+ vref  ---->|   bootstrapped switches and their drivers                             |
+ vcm   ---->|        | sum                                                          |
+            |        v                                                              |
+            | inuso_core: inuso_amp + inuso_trim --vo--> inuso_comp ----------------|--+--> q
+ ibias ---->| inuso_bias --vbn--> core, comp, clkgen                                |  |
+ clk   --+->| inuso_clkgen --p1, p1d, p2, p2d (+b)--> sw, comp                      |  |
+         |  |        rst_n      cal      swap      trim0..trim4                     |  |
+         |  +----------^---------^--------^-----------^-----------------------------+  |
+         |             |         |        |           |                                |
+         |  +----------+---------+--------+-----------+-----+                          |
+         +->| inuso_cal: mod_rst_n  cal   swap    trim[4:0] |<-------------------------+
+ rst_n ---->|   SAR search of the trim code                 |--> done
+            +-----------------------------------------------+
+```
+
+In normal mode inuso_cal holds cal = 0, swap = 0 and the found code, and
+releases inuso_mod's reset. The clock generator delays both clk edges by D
+before it makes the phases, so that every sampling instant falls in the quiet
+middle of a clk half-period, away from the supply steps that the SoC's logic
+makes on the clk edges.
+
+## Ports
+
+inuso_mod:
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| vin | in | analog | input voltage, sampled on C_s in phase 1 of normal mode; 1 pF MIM to vss inside |
+| vref | in | analog, 1.2 V | DAC reference; in calibration also sampled by one half of C_s |
+| vcm | in | analog, 0.9 V | the amplifier's non-inverting input, C_s's right plates in phase 1, and the comparator's reference |
+| ibias | in | current, 10 µA | bias current into the bias mirror's diode |
+| clk | in | logic, vdd | 5 MHz, 50 % duty |
+| rst_n | in | logic, vdd | low: C_i is shorted in phase 1 and q is cleared; rst_n is latched in phase 1, so the sum switch stays open through the whole phase 2 of a reset clock even when rst_n rises on the clk edge inside it |
+| cal | in | logic, vdd | 1: calibration mode, the vin switches stay open |
+| swap | in | logic, vdd | in calibration mode, the half that samples vref: C_sa for 0, C_sb for 1 |
+| trim0..trim4 | in | logic, vdd | trim code c in two's complement (trim4 the sign); a positive code raises the count, about 0.5 mV of input a code |
+| q | out | logic, vdd | the decision, 1 when vo is above vcm |
+| vdd | supply | 1.62 to 1.98 V | |
+| vss | ground | | |
+
+inuso_cal:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | the modulator's clk |
+| rst_n | in | active low, asserted asynchronously and released on clk |
+| q | in | inuso_mod's q |
+| cal | out | to inuso_mod's cal; high during the search |
+| swap | out | to inuso_mod's swap; high for the second 2048 counted clocks of each step |
+| trim[4:0] | out | to trim4..trim0; trim4 = NOT u4, trim3..0 = u3..0 of the offset-binary code u = c + 16 |
+| mod_rst_n | out | to inuso_mod's rst_n; low in reset and in the reset clock of each step |
+| done | out | high once the code is found and held |
+
+## Timing
+
+clk has a period T of 200 ns. The figures are those of clk_timing (schematic
+of inuso_bias and inuso_clkgen) and comp_margin (schematic of inuso_bias,
+inuso_clkgen and inuso_comp).
+
+| Event | Requirement | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| delay D, clk rising to p1 rising (ns) | 40 to 80 | 57.0 | 74.0 | 64.0 | 49.2 |
+| delay D, clk falling to p2 rising (ns) | 40 to 80 | 57.1 | 74.2 | 64.1 | 49.3 |
+| p1 high, p2 high (ns) | ≥ 90 | 95.0, 94.8 | 93.2, 92.8 | 92.3, 92.0 | 95.9, 95.7 |
+| non-overlap of the phases (ns) | ≥ 2 | 3.31 | 4.35 | 5.26 | 2.79 |
+| p1d after p1, p2d after p2, falling (ns) | ≥ 1 | 1.49 | 2.22 | 2.18 | 1.16 |
+| clk falling to p1 falling, where q changes (ns) | | 52.0 | 67.3 | 56.3 | 45.1 |
+| q settled before p2d rises (ns) | ≥ 2 | 5.98 | 8.14 | 9.22 | 4.96 |
+
+- The comparator decides while p1 and clk are both high, and its output
+  flip-flop puts the decision out on q when p1 falls, D after the falling clk
+  edge.
+- inuso_cal takes q on the rising clk edge, about 30 ns after q has changed
+  at the slowest corner (ss_cold).
+- inuso_cal drives cal, swap, trim and mod_rst_n just after the rising clk
+  edge, long before the phase-1 sampling instant that follows (p1 falling, at
+  least 145 ns later).
+- The search takes 5 steps of 4099 clocks, 20,495 clocks in all (4.1 ms at
+  5 MHz). cal_logic counts 20,498 clocks from rst_n's release to done: two
+  in the reset synchroniser, one start clock and the search.
+
+## Normal operation
+
+With rst_n high and cal = 0, C_s samples vin against vcm in phase 1 and moves
+its charge into C_i in phase 2, with its left plates on vref or ground as q
+decides. Bottom-plate sampling is used: the right-plate switches open on p1
+and p2, the left-plate switches on the delayed p1d and p2d, so only the right
+plates' charge injection is sampled, and it is the same in both modes. The
+count of ones over N clocks approximates N·V_in/V_REF, less the input offset
+that calibration leaves.
+
+The trim code on trim0..trim4 sets a signed current into the first stage's
+load, which adds c × 0.48 to 0.59 mV to the effective input (trim_table,
+extracted). A positive code raises the count.
+
+## Calibration
+
+After rst_n rises, inuso_cal sets cal = 1 and searches the code on
+u = c + 16 from u = 10000 (c = 0). For each bit of u from u4 down:
+
+1. The bit is set and the integrator is reset for one clock
+   (mod_rst_n low), with the sum switch held open.
+2. Two decisions are discarded.
+3. 4096 decisions are counted, 2048 with swap = 0 and 2048 with swap = 1.
+4. The bit is cleared if the count is above 2049.
+
+In calibration mode the vin switches stay open. In phase 1 the half that swap
+names samples vref and the other half ground, so the effective input is
+V_REF/2 + V_os + trim(c), and the swap cancels the mismatch of the two
+halves. Because the threshold sits one count above 2048, the final bracket is
+centred on zero. After the fifth step inuso_cal sets cal = 0 and swap = 0,
+holds the found code and raises done.
+
+## Model
+
+The model (model/loop.py) is the per-clock loop equation
+
+    v[n+1] = p·v[n] + k·(V_eff[n] + e[n] − V_REF·q[n]),   q[n] = 1 when v[n] > 0
+
+with V_eff = V_in + V_os + trim(c) + the normal-mode charge term in normal
+mode, and V_REF·C_A/(C_A + C_B) + V_os + trim(c) + the calibration-mode
+charge term in calibration mode. The model bench takes every parameter at
+its corner from transistor runs: p from the amplifier's DC gain, k and the
+charge terms from the loop's step pairs, V_os and the trim table from DC
+points, and e[n] from kT/C of C_s plus the amplifier's .noise (white and
+1/f). The noise is an estimate, and an upper one, since the .noise run
+integrates the white part over the amplifier's unity-feedback bandwidth.
+The reference SAR that cal_mc and the logic bench use runs on the same
+equation.
+
+## Results
+
+From the whole `signoff run signoff/inuso.toml` recorded in
+doc/results/signoff_inuso.table.md. Mismatch rows give the worst of 40
+fixed-seed samples at each corner.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Bench |
+|---|---|---|---|---|---|---|---|
+| count_typ: ones in 128 clocks, V_in = 0.45 V, trim 0, quiet supply | 48 ± 2 at tt | 48 | | | | extracted | mod_quiet |
+| count: the same with a 50 mV square on VDD, edges on the clk edges | 48 ± 2 | 48 | 48 | 48 | 48 | extracted | mod_ripple |
+| idd: supply current (µA) | ≤ 500 at tt | 195.6 | | | | extracted | mod_quiet |
+| gain: amplifier DC gain (dB) | ≥ 62 | 79.5 | 74.9 | 76.5 | 80.3 | extracted | amp_gain |
+| pm: phase margin, phase-2 load (°) | ≥ 55 | 72.4 | 66.4 | 83.9 | 83.6 | extracted | amp_loop |
+| psrr: from VDD, worst of DC to 1 kHz (dB) | ≥ 50 | 95.1 | 63.0 | 87.3 | 95.5 | extracted | amp_psrr |
+| settle: 0.3 V step to 0.1 %, worst of both directions (ns) | ≤ 80 | 25.9 | 29.2 | 32.7 | 28.4 | extracted | int_step |
+| residual: offset after calibration, worst of 40 (mV) | ≤ 1.2 | 0.410 | 0.495 | 0.406 | 0.380 | model | cal_mc |
+| offset_before (stretch): worst \|offset\| of 40 at code 0 (mV) | printed | 2.71 | 2.90 | 2.77 | 2.52 | extracted | cal_mc |
+| trim_sign: integrator's trim step, +15 against 0, least of 40 (mV a code) | ≥ +0.25 | +0.540 | +0.475 | +0.594 | +0.595 | extracted | cal_mc |
+| mode_diff: calibration less normal mode, range of 40 (mV) | within ±0.1 | +0.011 to +0.035 | −0.079 to −0.030 | +0.017 to +0.032 | +0.009 to +0.071 | extracted | cal_mc |
+| model_match: model count against the transistor count, 128 clocks at 0.45 V | ≤ 1 count | 0 | 0 | 0 | 0 | model against extracted | model |
+| sndr (stretch): 1 kHz band, −6 dBFS, noise an estimate (dB) | ≥ 78 | 84.9 | 86.3 | 84.4 | 83.4 | model | model |
+| cal_clocks: rst_n's release to done, worst case | ≤ 25,000 | 20,498 (no corner) | | | | RTL around the model | cal_logic |
+| cal_bench: failed checks of the logic bench, 25 cases | 0 | 0 (no corner) | | | | RTL around the model | cal_logic |
+| cal_reset: unknown output bits after reset | 0 | 0 (no corner) | | | | RTL and its Yosys netlist | cal_reset |
+| setup_slack, hold_slack (ns): routed logic, 5 % derate | ≥ 0 | 12.081 setup (ss_n40C_1v60), 0.157 hold (ff_n40C_1v95) | | | | routed logic | cal_flow |
+| route_drc: routing and antenna violations | 0 | 0 | | | | routed logic | cal_flow |
+
+Notes on these figures:
+
+- cal_mc's residual applies the model's SAR to each sample's own trim table,
+  capacitors and normal- and calibration-mode steps, all measured on the
+  transistor loop with the extracted core. The found codes span −3 to +7
+  (ss_cold), and none saturates.
+- The drawn core passes DRC in the kit's KLayout deck and in Magic, and LVS
+  matches 85 devices and 11 ports (`signoff run signoff/inuso_core.toml`). It
+  covers 6387 µm².
+- At the crossing sf, −40 C, 1.62 V, amp_psrr reads 48.4 dB against 50
+  (extracted). This is an open item.
+- With the supply square moved onto the sampling instants (mod_ripple at tt,
+  extracted), the count reads 45 and 52 against 48 ± 2. With the square on
+  the clk edges, as the SoC makes it, the count is 48 at every corner.
+
+## Plots
+
+![trim table](plots/trim_table.png)
+
+*trim_table at the four corners, extracted, run folder build/plots/trim_table.*
+The input-referred offset of the amplifier in unity feedback rises
+monotonically with the code, by 0.484 (ss_cold) to 0.589 mV (ss_hot) a code
+with a worst DNL of 0.0088 step. Its reach at −40 C is −7.77 to +7.26 mV.
+
+![loop gain](plots/amp_loop_tt.png)
+
+*amp_loop at tt, extracted, run folder build/plots/amp_loop.* The phase-2
+loop crosses over at 44.0 MHz with 72.4° of phase margin and 22.4 dB of gain
+margin. The reset loop (not drawn) has 65.2° at 58.5 MHz.
+
+![integrator step](plots/int_step.png)
+
+*int_step at tt and ss_hot, extracted, run folder build/plots/int_step.* vo
+is shown against its value as p2 falls, with the 0.1 % band of the 0.3 V
+step. The slowest case, the step up at ss_hot, enters the band for good after
+32.7 ns.
+
+![residual and offset](plots/cal_mc.png)
+
+*cal_mc, 40 samples at each corner, from the whole sign-off run.* The offset
+before calibration (extracted) spans −2.90 to +1.98 mV, and the residual
+after it (model) stays at or below 0.495 mV.
+
+![count against V_in](plots/count_curve_tt.png)
+
+*The count against V_in at tt: the model (model/run.py on the model bench's
+tt parameters, `make model-plots`) beside mod_quiet's transistor points
+(trim 0, extracted core, 128 clocks, doc/results/count_curve.tt.txt, and
+0.45 V from the sign-off run).* The model and the transistors agree at every
+point; the count is 128·V_in/V_REF.
+
+| V_in (V) | 0.15 | 0.3 | 0.45 | 0.6 | 0.75 | 0.9 | 1.05 |
+|---|---|---|---|---|---|---|---|
+| ones, transistors | 16 | 32 | 48 | 64 | 80 | 96 | 112 |
+| ones, model | 16 | 32 | 48 | 64 | 80 | 96 | 112 |
+
+![model spectrum](plots/model_spectrum_tt.png)
+
+*The model's output spectrum at tt: a −6 dBFS sine at 205 Hz over 2^20
+clocks, Hann window, `make model-plots`.* SNDR is 84.9 dB in the 1 kHz band.
+The floor below 100 Hz is the amplifier's 1/f noise, the first-order
+shaped quantisation noise rises above 1 kHz, and the noise is an estimate.
+
+![inuso_core layout](plots/inuso_core_layout.png)
+
+*inuso_core as drawn by layout/inuso_core.py (6387 µm²).* It holds the
+cross-quad input pair, the interdigitated mirror, the trim DAC's row of 40
+pfets and C_c's 8 MIM units.
+
+![inuso_cal layout](plots/inuso_cal_layout.png)
+
+*inuso_cal routed on sky130_fd_sc_hd by `make cal-flow` (2372 µm² of
+cells in a 69 × 68 µm core).* Setup slack 12.081 ns at ss_n40C_1v60, hold
+slack 0.157 ns at ff_n40C_1v95, with the 5 % derate, and no routing or
+antenna violation.
