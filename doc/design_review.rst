@@ -71,8 +71,8 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - trim_table (extracted core): step 0.484 to 0.589 mV (0.589 ss_hot,
        0.587 ff_hot; 0.5997 at fs, 85 C, 1.62 V in the crossings), worst
        DNL 0.0088 step; gain ≥ 74.9 dB (amp_gain, every corner). cal_mc,
-       worst of 40: residual 0.410 mV tt, 0.495 ss_cold, 0.406 ss_hot,
-       0.380 ff_hot (≤ 1.2 mV): met.
+       worst of 40: residual 0.407 mV tt, 0.495 ss_cold, 0.409 ss_hot,
+       0.379 ff_hot (≤ 1.2 mV): met.
    * - R5
      - Calibration mode never runs on transistors; a swapped decode or a
        mode-dependent charge would pass every row.
@@ -82,11 +82,11 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - cal_mc runs each sample's calibration-mode pair with swap 0 and 1 on
        the transistor loop (extracted core): halves_mv within ±0.55 mV over
        the 160 samples, the C_sa against C_sb mismatch that the swap
-       cancels; mode_diff −0.079 to +0.071 mV. sw_ron's decode checks that
+       cancels; mode_diff −0.089 to +0.080 mV. sw_ron's decode checks that
        the half that swap names takes vref (0 errors). The model bench runs
        128 counted clocks in calibration mode with swap raised after 64, on
        the transistors (extracted core) and on the model: 64 ones on both
-       at tt and ff_hot (model, make model).
+       at every corner (model bench, whole sign-off).
    * - R6
      - The DAC's edge kicks sum by 0.58 V and vo 0.47 V the wrong way, so
        vo travels 0.8 V; settling takes 80 ns or more at ss_hot.
@@ -133,11 +133,12 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - The model's agreement row is coarse: one count is 9.4 mV of input.
      - medium
      - The model bench also prints veff_error_mv.
-     - model bench (make model, extracted core): count_error 0 at tt and
-       ff_hot; veff_error_mv +0.25 mV tt and +0.22 mV ff_hot in normal mode,
-       −0.35 and +0.23 mV in calibration mode. The transistor runs use a
-       default reltol of 1e-3, which moved cal_mc's normal-mode figure by
-       −0.18 mV (design notes); the error is not analysed further.
+     - model bench in the whole sign-off (extracted core): count_error 0
+       at every corner in both modes; veff_error_mv +0.060 tt, +0.081
+       ss_cold, −0.003 ss_hot, +0.201 ff_hot in normal mode, +0.040,
+       +0.020, +0.015, +0.239 in calibration mode. The transistor runs use
+       the default reltol of 1e-3, which moved cal_mc's normal-mode figure
+       by −0.18 mV (design notes); ff_hot's 0.2 mV is not analysed further.
    * - R12
      - A dummy or a slower edge on one right-plate switch alone leaves
        about 1 fC on the island every clock (4 mV at the input).
@@ -180,7 +181,7 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - low
      - residual_mv is a magnitude; residual_signed_mv is printed beside it.
      - residual_mv is a magnitude, residual_signed_mv is printed beside
-       it: −0.225 to +0.495 mV over the 160 samples; the residual row is
+       it: −0.246 to +0.495 mV over the 160 samples; the residual row is
        met on the magnitude.
    * - R16
      - The mirror-diode fault raises the phase margin, so amp_loop passes
@@ -220,7 +221,7 @@ budget fails with margin left elsewhere, low where only a figure moves.
        mode difference is fixed at its cause (see below).
      - cal_mc computes each sample's residual from its normal-mode step at
        the found code; row mode_diff (calibration less normal mode, each of
-       40 samples, within ±0.1 mV): −0.079 to +0.071 mV, met. cal_steps
+       40 samples, within ±0.1 mV): −0.089 to +0.080 mV, met. cal_steps
        without mismatch: +0.023 mV tt, +0.011 ss_cold, +0.036 ss_hot,
        +0.043 ff_hot.
 
@@ -265,8 +266,8 @@ We split the difference with steady step pairs (the loop of cal_steps, tt,
   unchanged. rp's charge then differs by 0.007 fC. cal_steps (``make
   cal-steps``, 0.1 ns steps, reltol 1e-4, extracted core, no mismatch):
   +0.023 mV tt, +0.011 ss_cold, +0.036 ss_hot, +0.043 ff_hot
-  (doc/results/cal_steps.corners.txt). cal_mc's row mode_diff: −0.079 to
-  +0.071 mV over 160 samples (ss_cold's samples read −0.079 to −0.030).
+  (doc/results/cal_steps.corners.txt). cal_mc's row mode_diff: −0.089 to
+  +0.080 mV over 160 samples (ss_cold's samples read −0.089 to −0.037).
 
 The split runs and the two attempts were scratch decks on cal_steps' loop at
 tt (steady pairs, 0.1 ns steps, reltol 1e-4, extracted core); they are not

@@ -65,10 +65,10 @@ fixed-seed samples at each corner.
 | pm: phase margin, phase-2 load | ≥ 55° | 72.4 | 66.4 | 83.9 | 83.6 | amp_loop |
 | psrr: from VDD, worst of DC to 1 kHz | ≥ 50 dB | 95.1 | 63.0 | 87.3 | 95.5 | amp_psrr |
 | settle: 0.3 V step to 0.1 %, worst of both directions | ≤ 80 ns | 25.9 | 29.2 | 32.7 | 28.4 | int_step |
-| residual: offset after calibration, worst of 40 | ≤ 1.2 mV | 0.410 | 0.495 | 0.406 | 0.380 | cal_mc |
+| residual: offset after calibration, worst of 40 | ≤ 1.2 mV | 0.407 | 0.495 | 0.409 | 0.379 | cal_mc |
 | offset_before (stretch, printed): worst \|offset\| of 40 | – | 2.71 | 2.90 | 2.77 | 2.52 | cal_mc |
-| trim_sign (own row): integrator's trim step, +15 against 0, least of 40 | ≥ +0.25 mV per code | +0.540 | +0.475 | +0.594 | +0.595 | cal_mc |
-| mode_diff (own row): calibration less normal mode, range of 40 | within ±0.1 mV | +0.011 to +0.035 | −0.079 to −0.030 | +0.017 to +0.032 | +0.009 to +0.071 | cal_mc |
+| trim_sign (own row): integrator's trim step, +15 against 0, least of 40 | ≥ +0.25 mV per code | +0.540 | +0.475 | +0.595 | +0.595 | cal_mc |
+| mode_diff (own row): calibration less normal mode, range of 40 | within ±0.1 mV | +0.011 to +0.080 | −0.089 to −0.037 | +0.009 to +0.036 | +0.016 to +0.073 | cal_mc |
 | model_match: model count against the transistor count, 128 clocks at 0.45 V | ≤ 1 | 0 | 0 | 0 | 0 | model |
 | sndr (stretch): 1 kHz band, −6 dBFS, model (noise an estimate) | ≥ 78 dB | 84.9 | 86.3 | 84.4 | 83.4 | model |
 | cal_clocks: rst_n's release to done, worst case of the logic bench | ≤ 25,000 | 20,498 (no corner) | | | | cal_logic |
@@ -79,7 +79,16 @@ fixed-seed samples at each corner.
 
 cal_mc's found codes span −3 to +7 (ss_cold) and none saturates; the
 residual is a model figure on each sample's transistor-measured trim table,
-capacitors and normal- and calibration-mode steps. The drawn core
+capacitors and normal- and calibration-mode steps. The model bench also
+counts 64 ones on the transistors and on the model in calibration mode at
+every corner, and the two mean effective inputs differ by −0.003 to
++0.20 mV in normal mode and +0.015 to +0.24 mV in calibration mode (ff_hot
+the largest). The logic's figures come from its own benches (no transistor
+corner; the slack at ss_n40C_1v60 and ff_n40C_1v95 of sky130_fd_sc_hd).
+signoff/inuso.toml's two faults are caught: the SAR clearing a bit above
+2048 by cal_logic's +3.3 mV case (12 failed checks), and trim bit 3 on four
+units by `make trim-gap-check` (cal_mc at tt, seed 5, misses the residual
+row). The drawn core
 (`signoff run signoff/inuso_core.toml`, kind analog): DRC clean in the kit's
 KLayout deck and in Magic, LVS matched (85 devices, 11 ports), 6387 µm²,
 gain 79.54 dB (tt), 74.89 (ss_cold), 80.34 (ff_hot) on its extraction, and
@@ -103,7 +112,7 @@ tail beside it, and M7; C_c's 8 MIM units on the right.*
 128 clocks at 0.45 V of 1.2 V); below, the clocks and phases around one
 decision.* Drawn by `make plot` (scripts/plot_mod_quiet.py).
 
-doc/design_review.rst holds the design review's cases (R1 to R17, S1, S2)
+doc/design_review.rst holds the design review's cases (R1 to R17, S1 to S3)
 with the run behind each; doc/results/ the printouts of the review benches,
 the crossings and the ripple's phase sweep.
 
@@ -136,10 +145,13 @@ OPEN means that what failed is listed in signoff/pending.
 CI (.ci/run) installs what it uses, runs `make test`, draws the core, runs
 `signoff run` on each configuration in signoff/ side by side (printing each
 bench's time) and prints signoff/pending. In a clean clone with an empty HOME
-it took 38.8 min on the 8 threads and 304 CPU-min, over the 30 min aimed at:
-cal_mc's 160 runs took 218 CPU-min (82 CPU-s a run in the mean, eight at
-once; its transient alone takes 45 CPU-s), the four mod_ripple runs 51 min
-of one thread.
+it took 51.5 min on the 8 threads and 393 CPU-min, over the 30 min aimed at:
+cal_mc's 160 runs took 215 CPU-min (81 CPU-s a run in the mean, eight at
+once), the model bench 77 CPU-min (19 to 21 CPU-min a corner, against the 8
+of the plan, see signoff/pending), the four mod_ripple runs 53 min of one
+thread, cal_flow 4 CPU-min and the two faults of signoff/inuso.toml 2 min.
+signoff/inuso.toml and signoff/inuso_core.toml end in SIGNOFF PASS;
+signoff/inuso_cross.toml is OPEN on the PSRR at sf, −40 C, 1.62 V.
 
 ## Layout of the sources
 

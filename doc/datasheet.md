@@ -177,10 +177,10 @@ fixed-seed samples at each corner.
 | pm: phase margin, phase-2 load (°) | ≥ 55 | 72.4 | 66.4 | 83.9 | 83.6 | extracted | amp_loop |
 | psrr: from VDD, worst of DC to 1 kHz (dB) | ≥ 50 | 95.1 | 63.0 | 87.3 | 95.5 | extracted | amp_psrr |
 | settle: 0.3 V step to 0.1 %, worst of both directions (ns) | ≤ 80 | 25.9 | 29.2 | 32.7 | 28.4 | extracted | int_step |
-| residual: offset after calibration, worst of 40 (mV) | ≤ 1.2 | 0.410 | 0.495 | 0.406 | 0.380 | model | cal_mc |
+| residual: offset after calibration, worst of 40 (mV) | ≤ 1.2 | 0.407 | 0.495 | 0.409 | 0.379 | model | cal_mc |
 | offset_before (stretch): worst \|offset\| of 40 at code 0 (mV) | printed | 2.71 | 2.90 | 2.77 | 2.52 | extracted | cal_mc |
-| trim_sign: integrator's trim step, +15 against 0, least of 40 (mV a code) | ≥ +0.25 | +0.540 | +0.475 | +0.594 | +0.595 | extracted | cal_mc |
-| mode_diff: calibration less normal mode, range of 40 (mV) | within ±0.1 | +0.011 to +0.035 | −0.079 to −0.030 | +0.017 to +0.032 | +0.009 to +0.071 | extracted | cal_mc |
+| trim_sign: integrator's trim step, +15 against 0, least of 40 (mV a code) | ≥ +0.25 | +0.540 | +0.475 | +0.595 | +0.595 | extracted | cal_mc |
+| mode_diff: calibration less normal mode, range of 40 (mV) | within ±0.1 | +0.011 to +0.080 | −0.089 to −0.037 | +0.009 to +0.036 | +0.016 to +0.073 | extracted | cal_mc |
 | model_match: model count against the transistor count, 128 clocks at 0.45 V | ≤ 1 count | 0 | 0 | 0 | 0 | model against extracted | model |
 | sndr (stretch): 1 kHz band, −6 dBFS, noise an estimate (dB) | ≥ 78 | 84.9 | 86.3 | 84.4 | 83.4 | model | model |
 | cal_clocks: rst_n's release to done, worst case | ≤ 25,000 | 20,498 (no corner) | | | | RTL around the model | cal_logic |
@@ -191,6 +191,11 @@ fixed-seed samples at each corner.
 
 Notes on these figures:
 
+- The model bench compares the model with two transistor runs of
+  inuso_mod at each corner (extracted core). In calibration mode both count
+  64 ones at every corner. The mean effective inputs differ by −0.003 to
+  +0.20 mV in normal mode and by +0.015 to +0.24 mV in calibration mode,
+  the largest at ff_hot.
 - cal_mc's residual applies the model's SAR to each sample's own trim table,
   capacitors and normal- and calibration-mode steps, all measured on the
   transistor loop with the extracted core. The found codes span −3 to +7
@@ -229,7 +234,7 @@ step. The slowest case, the step up at ss_hot, enters the band for good after
 ![residual and offset](plots/cal_mc.png)
 
 *cal_mc, 40 samples at each corner, from the whole sign-off run.* The offset
-before calibration (extracted) spans −2.90 to +1.98 mV, and the residual
+before calibration (extracted) spans −2.90 to +1.99 mV, and the residual
 after it (model) stays at or below 0.495 mV.
 
 ![count against V_in](plots/count_curve_tt.png)

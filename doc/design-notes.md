@@ -1,10 +1,11 @@
 # INUSO design notes
 
 Each design failure met while building INUSO: what failed, its cause, and
-the fix. Figures name their run (bench, corner, netlist); every run here is
-on the schematic (the blocks' SPICE netlists with estimated wire loads). A
-figure of a state that no longer exists was printed by that bench on the
-netlist of the time, and cannot be re-run from the current sources.
+the fix. Figures name their run (bench, corner, netlist). Runs before the
+core was drawn are on the schematic (the blocks' SPICE netlists with
+estimated wire loads). A figure of a state that no longer exists was
+printed by that bench on the netlist of the time, and cannot be re-run from
+the current sources.
 
 ## Blocks
 
@@ -155,7 +156,8 @@ vin node is stiff at the 0.3 ns edge in both modes. rp's charge now differs
 by 0.007 fC, and the mode difference reads 0.023 (tt), 0.011 (ss_cold),
 0.036 (ss_hot) and 0.043 mV (ff_hot) in the same steady pairs, against
 0.156 mV (tt) and 0.091 mV (ss_hot) without the capacitor. cal_mc's row
-mode_diff reads −0.079 to +0.071 mV over its 160 samples. The
+mode_diff reads −0.089 to +0.080 mV over its 160 samples (whole sign-off
+with the reset latch). The
 difference no longer depends on the vin source either: 0.141 mV with 100 Ω
 and 1 kΩ alike, in a run that still carried the start-up drift below. The
 twin cancellation on rp is untouched, since the vcm and sum switches are
@@ -326,7 +328,9 @@ where the architecture gives the model bench 8 CPU-min a corner. A point of
 the transient costs about 20 ms (about 700 BSIM4 devices with the extracted
 core), and a clock needs 60 to 160 points at the phase edges whatever the
 maximum step. The two modes run side by side in two ngspice processes, so
-that no single run comes near the limit of 20 min. The budget is not met.
+that no single run comes near the limit of 20 min. The budget is not met:
+in the whole sign-off (eight runs at once) the bench took 1112 to 1238
+CPU-s a corner, 77 CPU-min in all, and CI grew to 51.5 min.
 
 **A 5 ns step lost the integrator at ss_cold** (model, ss_cold, extracted
 core). Over 16 clocks at tt a 5 ns maximum step read the integrator's state
