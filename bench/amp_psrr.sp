@@ -11,15 +11,8 @@ amp_psrr: supply rejection of the integrator amplifier, DC to 1 kHz
 .include ../spice/inuso_bias.spice
 .include ../spice/inuso_core.spice
 VDDS vdds 0 DC {vdd} AC 1
-RVDD vdds vdd 1
-IB vdd ibias {ibias}
-XB ibias vbn vdd 0 inuso_bias
 VCM vcms 0 {vcm}
-RCM vcms inp 1k
-XC inp out out 0 0 0 0 0 vbn vdd 0 inuso_core
-* comparator input: nfet gate W/L = 4/0.5 and 10 fF of wire
-XL 0 out 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CWL out 0 10f
+.include amp_unity.inc
 .control
 set num_threads=1
 save out vdd

@@ -76,19 +76,36 @@ def children_cpu():
 
 
 def run(path):
-    """Run a deck in its folder; returns its printout and the CPU seconds.
-    The messages go to a file of their own, since a note on stderr can land
-    in the middle of a printed line."""
-    log, messages = path.with_suffix(".log"), path.with_suffix(".err")
+    """Run a deck in its folder; returns its printout and the CPU seconds."""
+    (text,), seconds = run_together([path])
+    return text, seconds
+
+
+def run_together(paths):
+    """Run decks side by side, one ngspice thread each, each in its folder;
+    returns their printouts and the CPU seconds of all. The messages go to a
+    file of their own, since a note on stderr can land in the middle of a
+    printed line."""
     before = children_cpu()
-    with open(log, "w") as out, open(messages, "w") as err:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=err)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {path}; see {log}")
-    if trouble := failures(text + messages.read_text(errors="replace")):
-        raise BenchError(f"ngspice on {path}: {trouble[0]}; see {log} and {messages}")
-    return text, children_cpu() - before
+    started = []
+    for path in paths:
+        out, err = open(path.with_suffix(".log"), "w"), open(path.with_suffix(".err"), "w")
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=err)
+        started.append((path, process, out, err))
+    for _, process, out, err in started:
+        process.wait()
+        out.close()
+        err.close()
+    texts = []
+    for path, process, _, _ in started:
+        log, messages = path.with_suffix(".log"), path.with_suffix(".err")
+        text = log.read_text(errors="replace")
+        if process.returncode != 0:
+            raise BenchError(f"ngspice exited with {process.returncode} on {path}; see {log}")
+        if trouble := failures(text + messages.read_text(errors="replace")):
+            raise BenchError(f"ngspice on {path}: {trouble[0]}; see {log} and {messages}")
+        texts.append(text)
+    return texts, children_cpu() - before
 
 
 def failures(text):

@@ -6,7 +6,6 @@ import os
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -63,28 +62,6 @@ def modulator_deck(told, folder, mode):
     path.write_text(cal_mc.deck(f"model bench: inuso_mod at {told['corner']}, {mode} mode",
                                 told["header"], told["netlist"], body))
     return path
-
-
-def run_side_by_side(paths):
-    """ngspice on each deck at once, one thread each; the CPU seconds of all.
-    Each deck's messages go to a file of their own, as in cal_mc."""
-    before = cal_mc.children_cpu()
-    started = []
-    for path in paths:
-        out, err = open(path.with_suffix(".log"), "w"), open(path.with_suffix(".err"), "w")
-        started.append((path, subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=err),
-                        out, err))
-    for path, process, out, err in started:
-        process.wait()
-        out.close()
-        err.close()
-    for path, process, _, _ in started:
-        text = path.with_suffix(".log").read_text(errors="replace")
-        if process.returncode != 0:
-            raise BenchError(f"ngspice exited with {process.returncode} on {path}; see {path.with_suffix('.log')}")
-        if trouble := cal_mc.failures(text + path.with_suffix(".err").read_text(errors="replace")):
-            raise BenchError(f"ngspice on {path}: {trouble[0]}")
-    return cal_mc.children_cpu() - before
 
 
 def noise_deck(told, folder):
@@ -186,7 +163,7 @@ def measure_corner(told):
     model.write_parameters(path, loop, about)
     loop, _ = model.read_parameters(path)
 
-    transient_seconds = run_side_by_side([modulator_deck(told, folder, mode) for mode in MODES])
+    _, transient_seconds = cal_mc.run_together([modulator_deck(told, folder, mode) for mode in MODES])
     transistor = {}
     for mode in MODES:
         table = measure.read_table(folder / f"model_{mode}.txt")

@@ -215,3 +215,18 @@ def test_a_dead_table_fails():
              "halves": 0.0, "step_p15": 7.5 * MV}
     with pytest.raises(cal_mc.BenchError, match="does not move"):
         cal_mc.sample([0.1 * MV] * 32, -1e-4, steps, 125e-15, 125e-15, 1e-12, V_REF, 27, 1)
+
+
+def test_decks_run_side_by_side_and_a_failed_one_is_refused(tmp_path):
+    good = tmp_path / "good.sp"
+    good.write_text("divider\nV1 a 0 1.2\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nprint v(b)\nquit\n.endc\n.end\n")
+    other = tmp_path / "other" / "good2.sp"
+    other.parent.mkdir()
+    other.write_text(good.read_text().replace("3k", "1k"))
+    (first, second), seconds = cal_mc.run_together([good, other])
+    assert "v(b) = 9.0" in first.replace("0000e-01", "") and "v(b) = 6.0" in second.replace("0000e-01", "")
+    assert seconds >= 0
+    bad = tmp_path / "bad.sp"
+    bad.write_text("broken\nV1 a 0 1.2\nR1 a b 1k\nXU a b nosuchsub\n.control\nop\nquit\n.endc\n.end\n")
+    with pytest.raises(cal_mc.BenchError, match="bad.sp"):
+        cal_mc.run_together([good, bad])
