@@ -145,11 +145,13 @@ OPEN means that what failed is listed in signoff/pending.
 CI (.ci/run) installs what it uses, runs `make test`, draws the core, runs
 `signoff run` on each configuration in signoff/ side by side (printing each
 bench's time) and prints signoff/pending. In a clean clone with an empty HOME
-it took 51.5 min on the 8 threads and 393 CPU-min, over the 30 min aimed at:
-cal_mc's 160 runs took 215 CPU-min (81 CPU-s a run in the mean, eight at
-once), the model bench 77 CPU-min (19 to 21 CPU-min a corner, against the 8
-of the plan, see signoff/pending), the four mod_ripple runs 53 min of one
-thread, cal_flow 4 CPU-min and the two faults of signoff/inuso.toml 2 min.
+(commit 1a6a089) it took 49.7 min on the 8 threads and 375 CPU-min, over the
+30 min aimed at: cal_mc's 160 runs took 206 CPU-min (77 CPU-s a run in the
+mean, eight at once), the model bench 77 CPU-min (1115 to 1248 CPU-s a
+corner, against the 8 CPU-min of the plan, see signoff/pending), the four
+mod_ripple runs 48 min of one thread, cal_flow 4 CPU-min and the two faults
+of signoff/inuso.toml 2 min. The figures of the table equal those of the run
+before it (commit c278c40, 51.5 min).
 signoff/inuso.toml and signoff/inuso_core.toml end in SIGNOFF PASS;
 signoff/inuso_cross.toml is OPEN on the PSRR at sf, −40 C, 1.62 V.
 

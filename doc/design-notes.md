@@ -329,8 +329,8 @@ the transient costs about 20 ms (about 700 BSIM4 devices with the extracted
 core), and a clock needs 60 to 160 points at the phase edges whatever the
 maximum step. The two modes run side by side in two ngspice processes, so
 that no single run comes near the limit of 20 min. The budget is not met:
-in the whole sign-off (eight runs at once) the bench took 1112 to 1238
-CPU-s a corner, 77 CPU-min in all, and CI grew to 51.5 min.
+in the whole sign-off (eight runs at once) the bench took 1115 to 1248
+CPU-s a corner, 77 CPU-min in all, and CI grew to 49.7 min.
 
 **A 5 ns step lost the integrator at ss_cold** (model, ss_cold, extracted
 core). Over 16 clocks at tt a 5 ns maximum step read the integrator's state
