@@ -70,7 +70,7 @@ fixed-seed samples at each corner.
 | trim_sign (own row): integrator's trim step, +15 against 0, least of 40 | ≥ +0.25 mV per code | +0.540 | +0.475 | +0.595 | +0.595 | cal_mc |
 | mode_diff (own row): calibration less normal mode, range of 40 | within ±0.1 mV | +0.011 to +0.080 | −0.089 to −0.037 | +0.009 to +0.036 | +0.016 to +0.073 | cal_mc |
 | model_match: model count against the transistor count, 128 clocks at 0.45 V | ≤ 1 | 0 | 0 | 0 | 0 | model |
-| sndr (stretch): 1 kHz band, −6 dBFS, model (noise an estimate) | ≥ 78 dB | 84.9 | 86.3 | 84.4 | 83.4 | model |
+| sndr (stretch): the linear model's SNR at −6 dBFS in an ideal 1 kHz band (no decimation filter), its 1/f part unbounded below; noise an estimate | ≥ 78 dB | 84.9 | 86.3 | 84.4 | 83.4 | model |
 | cal_clocks: rst_n's release to done, worst case of the logic bench | ≤ 25,000 | 20,498 (no corner) | | | | cal_logic |
 | cal_bench: failed checks of the logic bench around the model | 0 | 0 of 25 cases (no corner) | | | | cal_logic |
 | cal_reset: unknown output bits after reset, RTL and synthesised netlist | 0 | 0 (no corner) | | | | cal_reset |

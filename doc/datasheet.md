@@ -182,7 +182,7 @@ fixed-seed samples at each corner.
 | trim_sign: integrator's trim step, +15 against 0, least of 40 (mV a code) | ≥ +0.25 | +0.540 | +0.475 | +0.595 | +0.595 | extracted | cal_mc |
 | mode_diff: calibration less normal mode, range of 40 (mV) | within ±0.1 | +0.011 to +0.080 | −0.089 to −0.037 | +0.009 to +0.036 | +0.016 to +0.073 | extracted | cal_mc |
 | model_match: model count against the transistor count, 128 clocks at 0.45 V | ≤ 1 count | 0 | 0 | 0 | 0 | model against extracted | model |
-| sndr (stretch): 1 kHz band, −6 dBFS, noise an estimate (dB) | ≥ 78 | 84.9 | 86.3 | 84.4 | 83.4 | model | model |
+| sndr (stretch): the linear model's SNR at −6 dBFS in an ideal 1 kHz band, its 1/f part unbounded below; noise an estimate (dB) | ≥ 78 | 84.9 | 86.3 | 84.4 | 83.4 | model | model |
 | cal_clocks: rst_n's release to done, worst case | ≤ 25,000 | 20,498 (no corner) | | | | RTL around the model | cal_logic |
 | cal_bench: failed checks of the logic bench, 25 cases | 0 | 0 (no corner) | | | | RTL around the model | cal_logic |
 | cal_reset: unknown output bits after reset | 0 | 0 (no corner) | | | | RTL and its Yosys netlist | cal_reset |
@@ -254,6 +254,11 @@ point; the count is 128·V_in/V_REF.
 
 *The model's output spectrum at tt: a −6 dBFS sine at 205 Hz over 2^20
 clocks, Hann window, `make model-plots`.* SNDR is 84.9 dB in the 1 kHz band.
+The model is linear (finite gain, settling, offsets and noise, no
+distortion term), so this figure is its SNR. The band is ideal, bins 3 to
+1 kHz of the record with no decimation filter, and the 1/f term is the
+.noise fit K/f down to the model's lowest corner of 1 Hz, with no chopping
+or filter to bound it there.
 The floor below 100 Hz is the amplifier's 1/f noise, the first-order
 shaped quantisation noise rises above 1 kHz, and the noise is an estimate.
 
