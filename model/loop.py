@@ -9,15 +9,17 @@ from scipy import signal
 CODES = tuple(range(-16, 16))
 BOLTZMANN = 1.380649e-23
 
-# SAR step: one reset clock, two discarded decisions, then the counted ones,
-# the first half with swap = 0 and the second with swap = 1
+# SAR step: one reset clock, two discarded decisions, the counted ones (the
+# first half with swap = 0, the second with swap = 1), then one decision more,
+# q_next, on the integrator's final state
 RESET_CLOCKS = 1
 DISCARDED = 2
 COUNTED = 4096
-THRESHOLD = 2049                    # a count above this clears the bit
+NEXT = 1
+THRESHOLD = 4098                    # a half count 2 ones + q_next above this clears the bit
 START = 0b10000                     # u = c + 16 at c = 0
 BITS = (0b10000, 0b01000, 0b00100, 0b00010, 0b00001)
-CLOCKS_PER_STEP = RESET_CLOCKS + DISCARDED + COUNTED
+CLOCKS_PER_STEP = RESET_CLOCKS + DISCARDED + COUNTED + NEXT
 
 
 class ModelError(ValueError):
@@ -199,7 +201,10 @@ def simulate(loop, v_eff, noise=None):
 
 
 def count(loop, code, noise):
-    """Ones among the counted decisions of one SAR step in calibration mode."""
+    """(ones, q_next) of one SAR step in calibration mode: the ones among the
+    counted decisions and the decision after them, which is the sign of the
+    integrator's final state. q_next's clock takes its step with swap = 1
+    like any other, so that the noise stays in step with the logic's run."""
     modulator = Modulator(loop, noise)
     modulator.clock(True, 0, code, reset=True)
     ones = 0
@@ -207,26 +212,39 @@ def count(loop, code, noise):
         q = modulator.clock(True, int(n >= DISCARDED + COUNTED // 2), code)
         if n >= DISCARDED:
             ones += q
-    return ones
+    q_next = modulator.clock(True, 1, code)
+    return ones, q_next
+
+
+def half_count(ones, q_next):
+    return 2 * ones + q_next
 
 
 @dataclasses.dataclass(frozen=True)
 class Search:
+    """The code found, and each step's trial as a pair (code, half count),
+    the half count being 2 ones + q_next of that step."""
+
     code: int
-    trials: tuple                   # (code, count) of each step
+    trials: tuple                   # (code, half count) of each step
     clocks: int
     saturated: bool                 # the search ended at an end of the trim range
 
 
 def search(loop):
-    """The calibration's SAR on u = c + 16 (trim4 = NOT u4), from u = 10000."""
+    """The calibration's SAR on u = c + 16 (trim4 = NOT u4), from u = 10000.
+    A half count 2 ones + q_next above THRESHOLD clears the bit on trial.
+    From an emptied integrator a plain count rounds 4096 V_eff/V_REF, so
+    clearing above 2049 ones would decide at +0.44 mV; the half count decides
+    one count (+0.29 mV) above V_REF/2, which leaves -0.21 to +0.29 mV at
+    0.5 mV steps."""
     noise = Noise(loop)
     u, trials = START, []
     for bit in BITS:
         u |= bit
-        ones = count(loop, u - 16, noise)
-        trials.append((u - 16, ones))
-        if ones > THRESHOLD:
+        figure = half_count(*count(loop, u - 16, noise))
+        trials.append((u - 16, figure))
+        if figure > THRESHOLD:
             u &= ~bit
     code = u - 16
     return Search(code, tuple(trials), len(BITS) * CLOCKS_PER_STEP, code in (CODES[0], CODES[-1]))

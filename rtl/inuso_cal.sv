@@ -11,14 +11,15 @@ module inuso_cal (
 );
 
     // One SAR step is a reset clock, two discarded decisions, 2048 counted
-    // with swap = 0, then 2048 with swap = 1. The q taken on the edge that ends
-    // a clock is the decision made in that clock, so the step's last decision
-    // arrives on the edge that starts the next step.
+    // with swap = 0, 2048 with swap = 1, then q_next, the decision on the
+    // integrator's final state. The q taken on the edge that ends a clock is
+    // the decision made in that clock, so q_next arrives on the edge that
+    // starts the next step.
     localparam int unsigned COUNTED     = 4096;
-    localparam int unsigned STEP        = 1 + 2 + COUNTED;         // 4099 clocks
+    localparam int unsigned STEP        = 1 + 2 + COUNTED + 1;     // 4100 clocks
     localparam int unsigned FIRST_TAKEN = 3;                       // clock of the first counted decision
     localparam int unsigned SWAP_START  = 1 + 2 + COUNTED / 2;     // first clock with swap = 1
-    localparam int unsigned THRESHOLD   = 2049;                    // a count above this clears the bit
+    localparam int unsigned THRESHOLD   = 4098;                    // a half count above this clears the bit
 
     // RESET SYNCHRONISER
     logic [1:0] release_sync;
@@ -36,8 +37,8 @@ module inuso_cal (
 
     wire        last_clock = clock_index == 13'(STEP - 1);
     wire        taken      = clock_index >= 13'(FIRST_TAKEN);
-    wire [12:0] ones_total = ones + 13'(q);
-    wire        too_high   = ones_total > 13'(THRESHOLD);
+    wire [13:0] half_count = {ones, q};                            // 2 ones + q_next on the last clock
+    wire        too_high   = half_count > 14'(THRESHOLD);
     wire [4:0]  u_decided  = too_high ? (u & ~bit_mask) : u;
 
     always_ff @(posedge clk or negedge run_n)
@@ -73,7 +74,7 @@ module inuso_cal (
         end else if (searching) begin
             clock_index <= clock_index + 13'd1;
             mod_rst_n   <= 1'b1;
-            if (taken) ones <= ones_total;
+            if (taken) ones <= ones + 13'(q);
             if (clock_index + 13'd1 == 13'(SWAP_START)) swap <= 1'b1;
         end else begin
             mod_rst_n <= 1'b1;

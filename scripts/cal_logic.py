@@ -13,12 +13,13 @@ RTL = ROOT / "rtl" / "inuso_cal.sv"
 TEST_MODULE = "cal_logic_tb"
 
 # one SAR step: reset clock, two discarded decisions, 2048 counted with
-# swap = 0, 2048 with swap = 1 (as model/loop.py)
+# swap = 0, 2048 with swap = 1, then q_next with swap = 1 (as model/loop.py)
 RESET_CLOCKS = 1
 DISCARDED = 2
 HALF = 2048
-STEP = RESET_CLOCKS + DISCARDED + 2 * HALF
-SWAP_PATTERN = (0,) * (RESET_CLOCKS + DISCARDED + HALF) + (1,) * HALF
+NEXT = 1
+STEP = RESET_CLOCKS + DISCARDED + 2 * HALF + NEXT
+SWAP_PATTERN = (0,) * (RESET_CLOCKS + DISCARDED + HALF) + (1,) * (HALF + NEXT)
 HELD = 8                            # clocks checked after done
 
 CAL, SWAP, CODE, MOD_RST_N, DONE, Q = range(6)
@@ -32,11 +33,14 @@ class BenchError(Exception):
 
 def check_case(samples, code, trials, clocks):
     """Misses of one search against the reference SAR's code, trials and
-    clocks. samples holds one entry a clock from the first rising edge after
-    rst_n's release: (cal, swap, code, mod_rst_n, done, q) as the outputs read
-    in that clock and the q that the model gave back, or None where an output
-    was unknown. Returns the clocks from release to done (the clocks waited
-    where done never rose) and the misses, one string for each failed check."""
+    clocks. Each trial is a (code, half count), the half count being twice
+    the ones of the counted decisions plus q_next, the decision in the step's
+    last clock. samples holds one entry a clock from the first rising edge
+    after rst_n's release: (cal, swap, code, mod_rst_n, done, q) as the
+    outputs read in that clock and the q that the model gave back, or None
+    where an output was unknown. Returns the clocks from release to done (the
+    clocks waited where done never rose) and the misses, one string for each
+    failed check."""
     misses = []
     unknown = [n for n, sample in enumerate(samples) if sample is None]
     if unknown:
@@ -84,8 +88,9 @@ def check_case(samples, code, trials, clocks):
     wrong_swap = [k + 1 for k, step in enumerate(steps) if tuple(sample[SWAP] for sample in step) != SWAP_PATTERN]
     if wrong_swap:
         misses.append(f"swap: steps {wrong_swap} do not hold swap low for the reset clock, the two discarded and "
-                      f"{HALF} counted decisions, then high for {HALF}")
-    found = [(step[0][CODE], sum(sample[Q] for sample in step[RESET_CLOCKS + DISCARDED:])) for step in steps]
+                      f"{HALF} counted decisions, then high for {HALF} and q_next")
+    found = [(step[0][CODE], 2 * sum(sample[Q] for sample in step[RESET_CLOCKS + DISCARDED:-NEXT]) + step[-1][Q])
+             for step in steps]
     if found != [tuple(trial) for trial in trials]:
         misses.append(f"trials: {found}, the reference {[tuple(trial) for trial in trials]}")
 

@@ -13,10 +13,10 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import cal_logic  # noqa: E402
 import cal_reset  # noqa: E402
 
-# the reference SAR at +3.3 mV on the ideal loop
-CODE = -6
-TRIALS = ((0, 2059), (-8, 2046), (-4, 2052), (-6, 2049), (-5, 2051))
-CLOCKS = 20495
+# the reference SAR at +3.3 mV on the ideal loop: (code, 2 ones + q_next)
+CODE = -7
+TRIALS = ((0, 4119), (-8, 4092), (-4, 4105), (-6, 4099), (-7, 4095))
+CLOCKS = 20500
 
 
 def trace(code=CODE, trials=TRIALS, lead=2, held=8):
@@ -24,10 +24,13 @@ def trace(code=CODE, trials=TRIALS, lead=2, held=8):
     rising edge after release: lead idle clocks, the steps, then the held
     code. Both discarded decisions are ones, so that counting them shows."""
     samples = [(0, 0, 0, 0, 0, 0)] * lead
-    for trial, count in trials:
+    for trial, half_count in trials:
+        ones, q_next = divmod(half_count, 2)
         for i in range(cal_logic.STEP):
             counted = i - 3
-            q = 1 if i in (1, 2) or 0 <= counted < count else 0
+            q = 1 if i in (1, 2) or 0 <= counted < ones else 0
+            if i == cal_logic.STEP - 1:
+                q = q_next
             samples.append((1, int(i >= 2051), trial, int(i != 0), 0, q))
     samples.append((0, 0, code, 0, 1, 0))
     samples += [(0, 0, code, 1, 1, 0)] * (held - 1)
@@ -47,25 +50,41 @@ def names(misses):
 # --- ONE CASE -----------------------------------------------------------------
 
 def test_a_correct_search_has_no_miss_and_counts_its_clocks():
-    # two clocks of the synchroniser, the start, 5 x 4099, done seen after the next edge
-    assert cal_logic.check_case(trace(), CODE, TRIALS, CLOCKS) == (2 + 20495 + 1, [])
+    # two clocks of the synchroniser, the start, 5 x 4100, done seen after the next edge
+    assert cal_logic.check_case(trace(), CODE, TRIALS, CLOCKS) == (2 + 20500 + 1, [])
 
 
 def test_clocks_follow_the_lead():
-    assert cal_logic.check_case(trace(lead=5), CODE, TRIALS, CLOCKS)[0] == 5 + 20495 + 1
+    assert cal_logic.check_case(trace(lead=5), CODE, TRIALS, CLOCKS)[0] == 5 + 20500 + 1
 
 
 def test_a_wrong_code_or_trial_is_a_miss():
-    # the threshold slip at +3.3 mV: c = -6 cleared, then c = -7 tried and kept
-    trials = TRIALS[:4] + ((-7, 2047),)
-    clocks, misses = cal_logic.check_case(trace(code=-7, trials=trials), CODE, TRIALS, CLOCKS)
+    # the half count dropped at +3.3 mV: c = -6 kept on its 2049 ones, then
+    # c = -5 tried and cleared
+    trials = TRIALS[:4] + ((-5, 4102),)
+    clocks, misses = cal_logic.check_case(trace(code=-6, trials=trials), CODE, TRIALS, CLOCKS)
     assert names(misses) == ["trials", "code"]
-    assert "(-7, 2047)" in misses[0]
+    assert "(-5, 4102)" in misses[0]
 
 
 def test_a_counted_discarded_decision_shows_in_the_trials():
-    shifted = [(trial, count + 1) for trial, count in TRIALS]
+    shifted = [(trial, half_count + 2) for trial, half_count in TRIALS]
     assert names(cal_logic.check_case(trace(), CODE, shifted, CLOCKS)[1]) == ["trials"]
+
+
+def test_q_next_enters_the_half_count_once():
+    # q_next of the fourth step read as 0: (-6, 4098) in place of (-6, 4099)
+    samples = changed(trace(), 2 + 4 * cal_logic.STEP - 1, cal_logic.Q, 0)
+    misses = cal_logic.check_case(samples, CODE, TRIALS, CLOCKS)[1]
+    assert names(misses) == ["trials"]
+    assert "(-6, 4098)" in misses[0]
+
+
+def test_swap_low_for_q_next():
+    samples = changed(trace(), 2 + cal_logic.STEP - 1, cal_logic.SWAP, 0)
+    misses = cal_logic.check_case(samples, CODE, TRIALS, CLOCKS)[1]
+    assert names(misses) == ["swap"]
+    assert "steps [1]" in misses[0]
 
 
 def test_swap_one_clock_late_in_one_step():
@@ -123,12 +142,12 @@ def test_done_that_never_rises_counts_the_clocks_waited():
 
 # --- ALL CASES ----------------------------------------------------------------
 
-def case(name, clocks=20498, misses=()):
+def case(name, clocks=20503, misses=()):
     return dict(name=name, clocks=clocks, code=0, reference_code=0, misses=list(misses))
 
 
 def test_summary_takes_the_worst_clocks_in_either_order():
-    for cases in ([case("a", 20498), case("b", 20510, ["code: 1"])], [case("b", 20510, ["code: 1"]), case("a", 20498)]):
+    for cases in ([case("a", 20503), case("b", 20510, ["code: 1"])], [case("b", 20510, ["code: 1"]), case("a", 20503)]):
         worst, failures, lines = cal_logic.summarise(dict(planned=["a", "b"], cases=cases))
         assert (worst, failures) == (20510, 1)
         assert "miss b: code: 1" in lines
@@ -143,7 +162,7 @@ def test_summary_adds_the_misses_of_every_case():
     (dict(planned=["a", "b"], cases=[case("a")]), "no result for the cases b"),
     (dict(planned=[], cases=[]), "no planned case"),
     (dict(planned=["a"], cases=[case("a"), case("a")]), "twice"),
-    (dict(planned=["a"], cases=[case("a", clocks="20498")]), "no clock count"),
+    (dict(planned=["a"], cases=[case("a", clocks="20503")]), "no clock count"),
     (dict(planned=["a"], cases=[case("a", clocks=0)]), "no clock count"),
     (dict(planned=["a"], cases=[dict(case("a"), misses="none")]), "no list of misses"),
     (dict(planned=["a"], cases=[case("a"), case("z")]), "unplanned"),
@@ -162,7 +181,7 @@ def test_results_file_missing_or_garbled(tmp_path):
         cal_logic.read_results(ROOT / "tests" / "cases" / "garbled_cal_logic.json")
     good = tmp_path / "good.json"
     good.write_text(json.dumps(dict(planned=["a"], cases=[case("a")])))
-    assert cal_logic.summarise(cal_logic.read_results(good))[:2] == (20498, 0)
+    assert cal_logic.summarise(cal_logic.read_results(good))[:2] == (20503, 0)
 
 
 # --- THE RESET TEST'S PRINTOUT ----------------------------------------------------

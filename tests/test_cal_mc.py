@@ -163,12 +163,12 @@ def sample_figures(normal_mv, cal_mv, p15_mv=7.5):
 
 
 def test_sample_residual_is_the_normal_error_at_the_found_code():
-    # calibration mode reads +3.3 mV, so c = -6 (-3 mV); normal mode reads
-    # 0.5 mV less, so -0.2 mV is left
+    # calibration mode reads +3.3 mV, above c = -6's decision at +3.29 mV, so
+    # c = -7 (-3.5 mV); normal mode reads 0.5 mV less, so -0.7 mV is left
     figures = sample_figures(2.8, 3.3)
-    assert figures["code"] == -6
-    assert figures["residual_signed_mv"] == pytest.approx(-0.2, abs=1e-9)
-    assert figures["residual_mv"] == pytest.approx(0.2, abs=1e-9)
+    assert figures["code"] == -7
+    assert figures["residual_signed_mv"] == pytest.approx(-0.7, abs=1e-9)
+    assert figures["residual_mv"] == pytest.approx(0.7, abs=1e-9)
     assert figures["mode_mv"] == pytest.approx(0.5)
     assert figures["offset_mv"] == pytest.approx(2.8)
 

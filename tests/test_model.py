@@ -35,25 +35,36 @@ def test_negative_offset_is_trimmed_by_a_positive_code():
     assert [code for code, _ in found.trials] == [0, 8, 4, 6, 7]
 
 
-def test_the_trial_at_the_threshold_keeps_its_bit():
+def test_a_half_count_of_4099_clears_the_bit():
     # +3.3 mV leaves +0.3 mV at c = -6: 4096 x 0.3/1200 = 1.02 counts above
-    # 2048, exactly 2049, which keeps the bit; a threshold of 2048 would not
+    # 2048, so 2049 ones with q_next = 1, a half count of 4099 that clears the
+    # bit; c = -7 then leaves -0.2 mV and keeps its bit
+    assert loop.count(ideal(+3.3), -6, None) == (2049, 1)
     found = loop.search(ideal(+3.3))
-    assert found.code == -6
-    assert (-6, 2049) in found.trials
+    assert found.code == -7
+    assert found.trials[3:] == ((-6, 4099), (-7, 4095))
 
 
-def test_a_threshold_of_2048_ends_one_code_low(monkeypatch):
-    monkeypatch.setattr(loop, "THRESHOLD", 2048)
-    assert loop.search(ideal(+3.3)).code == -7
+def test_the_search_without_q_next_ends_one_code_high(monkeypatch):
+    monkeypatch.setattr(loop, "half_count", lambda ones, q_next: 2 * ones)
+    monkeypatch.setattr(loop, "THRESHOLD", 4099)
+    assert loop.search(ideal(+3.3)).code == -6
+
+
+def test_the_half_count_decides_one_count_above_half():
+    # one count is 1200/4096 = 0.293 mV: 0.28 mV keeps the bit, 0.31 mV clears it
+    assert loop.half_count(*loop.count(ideal(+0.28), 0, None)) == 4098
+    assert loop.half_count(*loop.count(ideal(+0.31), 0, None)) == 4099
+    assert loop.search(ideal(+0.28)).code == 0
+    assert loop.search(ideal(+0.31)).code == -1
 
 
 def test_zero_offset_keeps_code_zero():
-    # c = 0 counts 2048 (kept); +8, +4, +2 and +1 count 2062, 2055, 2051 and
-    # 2050, above 2049, so each is cleared again
+    # c = 0 gives 2048 ones and q_next = 0 (kept); +8, +4, +2 and +1 give half
+    # counts of 4124, 4110, 4103 and 4100, above 4098, so each is cleared again
     found = loop.search(ideal(0))
     assert found.code == 0
-    assert found.trials == ((0, 2048), (8, 2062), (4, 2055), (2, 2051), (1, 2050))
+    assert found.trials == ((0, 4096), (8, 4124), (4, 4110), (2, 4103), (1, 4100))
 
 
 def test_offsets_beyond_the_range_saturate_and_say_so():
@@ -62,18 +73,18 @@ def test_offsets_beyond_the_range_saturate_and_say_so():
     assert (low.code, low.saturated) == (15, True)
 
 
-def test_search_takes_five_steps_of_4099_clocks_quickly():
+def test_search_takes_five_steps_of_4100_clocks_quickly():
     start = time.process_time()
     found = loop.search(ideal(+1.7))
     assert time.process_time() - start < 1.0
-    assert found.clocks == 20495
+    assert found.clocks == 20500
 
 
 def test_count_follows_the_effective_input():
-    rng = None
-    # 0.5 mV above V_REF/2 is 1.7 counts above 2048; 0.5 mV below, 1.7 under
-    assert loop.count(ideal(+0.5), 0, rng) == 2050
-    assert loop.count(ideal(-0.5), 0, rng) == 2046
+    # 0.5 mV above V_REF/2 is 1.7 counts above 2048, so 2050 ones and a
+    # negative final state; 0.5 mV below, 1.7 under, and a positive one
+    assert loop.count(ideal(+0.5), 0, None) == (2050, 0)
+    assert loop.count(ideal(-0.5), 0, None) == (2046, 1)
 
 
 def test_trim_and_halves_enter_v_eff_with_their_sign():
@@ -104,10 +115,17 @@ def test_kt_noise_of_the_sampling_capacitor():
     assert loop.kt_noise(250e-15, 27) == pytest.approx(182.0e-6, rel=2e-3)
 
 
-def test_noise_is_seeded():
-    noisy = ideal(+3.3, noise=182e-6, seed=7)
-    assert loop.search(noisy) == loop.search(noisy)
-    assert loop.search(noisy).code in (-6, -7)
+def test_noise_is_seeded_and_moves_the_search():
+    # +0.29 mV sits 3 uV under the decision point, about the rms of the kT/C
+    # noise's mean over one step: seed 5 clears the first bit, seed 7 keeps it
+    # as the quiet loop does
+    quiet = loop.search(ideal(+0.29))
+    five, seven = (loop.search(ideal(+0.29, noise=182e-6, seed=seed)) for seed in (5, 7))
+    assert (quiet.code, quiet.trials[0]) == (0, (0, 4098))
+    assert (five.code, five.trials[0]) == (-1, (0, 4099))
+    assert (seven.code, seven.trials[0]) == (0, (0, 4098))
+    assert five.trials != seven.trials
+    assert loop.search(ideal(+0.29, noise=182e-6, seed=5)) == five
 
 
 @pytest.mark.parametrize("change, words", [

@@ -25,8 +25,8 @@ RESET_STATE = (0, 0, 0, 0, 0)       # cal, swap, code, mod_rst_n, done
 class Case:
     name: str
     loop: loop.Loop
-    code: int = None                # the reference's expected code, where the case is named for it
-    trial: tuple = None             # a (code, count) that the reference must hold
+    code: int = None                # the reference's code, from the model
+    trial: tuple = None             # a (code, half count) that the reference must hold
     reset_at: int = None            # clocks after release at which rst_n falls again
 
 
@@ -35,6 +35,10 @@ def ideal(offset_mv, **changes):
                   trim=tuple(0.5 * MV * code for code in loop.CODES), c_sa=125e-15, c_sb=125e-15,
                   charge_normal=0.0, charge_cal=(0.0, 0.0))
     return loop.Loop(**(values | changes))
+
+
+# the reference's codes for spread(), from the model
+SPREAD_CODES = (15, 14, 0, -8, -1, 1, -9, 7, 13, 9, 2, 14, -6, -2, 11, 14)
 
 
 def spread(count=16, seed=11):
@@ -49,24 +53,29 @@ def spread(count=16, seed=11):
                        c_sa=float(halves[0]), c_sb=float(halves[1]))
         if n % 2:
             changes |= dict(noise=KT_NOISE, seed=100 + n)
-        cases.append(Case(f"spread_{n:02d}", ideal(0, **changes)))
+        cases.append(Case(f"spread_{n:02d}", ideal(0, **changes), code=SPREAD_CODES[n]))
     return cases
 
 
-# 50 dB of gain, below the gain row, so that the leak moves counts: the trial
-# at c = -6 counts 2048 here and 2049 in the ideal loop
+# 50 dB of gain, below the gain row, so that the leak moves the half count:
+# the trial at c = -6 gives 4098 here and keeps its bit, where the ideal loop
+# gives 4099 and clears it
 GAIN = 10 ** (50 / 20)
-FINITE_GAIN = ideal(3.23, p=1 - 0.25 / GAIN, k=0.25 * (1 - 1e-3))
+FINITE_GAIN = ideal(3.3, p=1 - 0.25 / GAIN, k=0.25 * (1 - 1e-3))
 
+# Exactly 2049 ones with q_next = 1 (a half count of 4099) clear the bit on
+# trial: at +3.3 mV the trial at c = -6 leaves +0.3 mV, and at +0.3 mV the
+# first trial does.
 CASES = [
-    Case("offset_0", ideal(0), code=0),
-    Case("plus_3mv", ideal(3), code=-6),
-    Case("minus_3mv", ideal(-3), code=6),
-    Case("plus_3p3mv", ideal(3.3), code=-6, trial=(-6, 2049)),
+    Case("offset_0", ideal(0), code=0, trial=(0, 4096)),
+    Case("plus_3mv", ideal(3), code=-6, trial=(-6, 4096)),
+    Case("minus_3mv", ideal(-3), code=6, trial=(6, 4096)),
+    Case("plus_3p3mv", ideal(3.3), code=-7, trial=(-6, 4099)),
+    Case("plus_0p3mv", ideal(0.3), code=-1, trial=(0, 4099)),
     Case("beyond_plus", ideal(10), code=-16),
     Case("beyond_minus", ideal(-10), code=15),
     *spread(),
-    Case("finite_gain", FINITE_GAIN, trial=(-6, 2048)),
+    Case("finite_gain", FINITE_GAIN, code=-6, trial=(-6, 4098)),
     Case("reset_mid_step", ideal(3), code=-6, reset_at=2 * loop.CLOCKS_PER_STEP + 3000),
     Case("reset_last_clock", ideal(-3), code=6, reset_at=3 + loop.CLOCKS_PER_STEP - 1),
 ]
@@ -121,7 +130,7 @@ async def run_case(dut, case):
     reference = loop.search(case.loop)
     misses = []
     if case.code is not None and reference.code != case.code:
-        misses.append(f"reference: code {reference.code}, the case is named for {case.code}")
+        misses.append(f"reference: code {reference.code}, the case expects {case.code}")
     if case.trial is not None and case.trial not in reference.trials:
         misses.append(f"reference: no trial {case.trial} in {reference.trials}")
 
