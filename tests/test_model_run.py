@@ -179,8 +179,8 @@ def test_sndr_refuses_a_bad_record():
 def test_model_sndr_of_the_ideal_loop_is_the_quantiser_s():
     # First-order loop, OSR 2500 at -6 dBFS: 94.4 dB without noise, 93.0 dB
     # with 190 uV a clock of white noise (3.8 uV in the band). Full scale off
-    # by 2 gives 89.1 dB at half the amplitude and an overloaded loop (79 dB)
-    # at twice, and a step of 2 V_REF gives 87.8 dB, so 1 dB catches each.
+    # by 2 gives 87.8 dB at half the amplitude and an overloaded loop (79.1 dB)
+    # at twice, and a DAC step of 2 V_REF gives 91.7 dB, so 1 dB catches each.
     quiet = run.sndr(ideal(v_in=0.6))
     noisy = run.sndr(ideal(v_in=0.6, noise=190e-6, seed=1))
     assert quiet == pytest.approx(94.4, abs=1.0)
