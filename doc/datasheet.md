@@ -109,8 +109,8 @@ inuso_clkgen and inuso_comp).
 - inuso_cal drives cal, swap, trim and mod_rst_n just after the rising clk
   edge, long before the phase-1 sampling instant that follows (p1 falling, at
   least 145 ns later).
-- The search takes 5 steps of 4099 clocks, 20,495 clocks in all (4.1 ms at
-  5 MHz). cal_logic counts 20,498 clocks from rst_n's release to done: two
+- The search takes 5 steps of 4100 clocks, 20,500 clocks in all (4.1 ms at
+  5 MHz). cal_logic counts 20,503 clocks from rst_n's release to done: two
   in the reset synchroniser, one start clock and the search.
 
 ## Normal operation
@@ -136,13 +136,17 @@ u = c + 16 from u = 10000 (c = 0). For each bit of u from u4 down:
    (mod_rst_n low), with the sum switch held open.
 2. Two decisions are discarded.
 3. 4096 decisions are counted, 2048 with swap = 0 and 2048 with swap = 1.
-4. The bit is cleared if the count is above 2049.
+4. One more decision, q_next, gives the sign of the integrator's final
+   state. The bit is cleared if 2·ones + q_next is above 4098.
 
 In calibration mode the vin switches stay open. In phase 1 the half that swap
 names samples vref and the other half ground, so the effective input is
 V_REF/2 + V_os + trim(c), and the swap cancels the mismatch of the two
-halves. Because the threshold sits one count above 2048, the final bracket is
-centred on zero. After the fifth step inuso_cal sets cal = 0 and swap = 0,
+halves. From an emptied integrator a plain count of 4096 rounds, so it
+could decide only at +0.15 mV (above 2048) or +0.44 mV (above 2049). The
+half count decides at +0.29 mV, which leaves −0.20 to +0.29 mV at 0.5 mV
+steps and −0.31 to +0.29 mV at 0.6 mV steps on the ideal loop (model,
+325 offsets from −7 to +7 mV). After the fifth step inuso_cal sets cal = 0 and swap = 0,
 holds the found code and raises done.
 
 ## Model

@@ -182,7 +182,7 @@ vbpt by 63 mV through the units' capacitances. vbpt then settles with about
 0.5 µs, and the trim steps move with it. Fix for the benches: `.ic` puts vo
 and sum at vcm for the operating point, and the trim reference starts within
 2 mV of its final value. On the chip this is a few µs of settling at power-up,
-inside the first SAR step's 4099 clocks.
+inside the first SAR step's 4100 clocks.
 
 **Step pairs after reset** (cal_steps, tt). The first step after reset starts
 from vo = vcm, the later ones swing between 1.05 and 1.2 V. With the
@@ -408,8 +408,8 @@ with rst_n directly, so the switch closed for the rest of that phase 2 and
 the integrator took a whole q = 0 step. In mod_quiet's bench at tt (16
 clocks, extracted core, maxstep 5 ns) vo − vcm read +113.5 mV late in
 phase 1 of the first clock after reset, k·V_in for V_in = 0.45 V. The model
-and the reference SAR take no step in the reset clock, and the threshold of
-2049 is centred for an emptied integrator. With the step put into the model
+and the reference SAR take no step in the reset clock, and the SAR's
+threshold (then a count above 2049) assumes an emptied integrator. With the step put into the model
 the ideal loop's search ended one code high (+3 mV on c = −5, 0 mV on
 c = +1), and a scratch model run (not committed) moved 84 of 280 offsets
 from −7 to +7 mV to another code, worst residual 0.55 mV against 0.40 mV.
