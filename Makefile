@@ -8,7 +8,7 @@ BENCH ?= mod_quiet
 CORNER ?= tt
 REVIEW_BENCHES := bias_copy sw_ron clk_timing comp_margin trim_table
 
-.PHONY: all count test sim signoff review review-ron review-corners cal-steps cal-mc-setting plot setup gds clean
+.PHONY: all count test sim signoff review review-ron review-corners cal-steps cal-mc-setting plot setup gds placement clean
 
 all: count
 
@@ -123,6 +123,11 @@ cal-mc-setting: setup gds
 # The drawn core (inuso_core): build/gds/inuso_core.gds and doc/plots/inuso_core_layout.png
 gds:
 	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/inuso_core.py
+
+# The drawn core's matched placement: each row's finger order, the fingers beside the end dummies,
+# the centroids and the trim bits' symmetry, read from build/gds/inuso_core.gds
+placement: gds
+	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/check_placement.py build/gds/inuso_core.gds
 
 clean:
 	rm -rf build

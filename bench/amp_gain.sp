@@ -7,7 +7,8 @@ amp_gain: low-frequency open-loop gain of the integrator amplifier
 * Load on out: the phase-2 load (C_i = 8 MIM units to inn, C_s = 2 units
 * through the sum switch and the vref switch to vref, the comparator's
 * input gate W/L = 4/0.5 and 10 fF of wire).
-* Prints gain_db (|v(out)/v(inp)| at 1 Hz) and f3db_hz, ugb_mhz (open loop).
+* Prints gain_db (|v(out)/v(inp)| at 1 Hz) and f3db_hz, and ugb_mhz (open
+* loop) where gain_db is positive.
 .include ../spice/inuso_bias.spice
 .include ../spice/inuso_core.spice
 VDDS vdds 0 {vdd}
@@ -53,8 +54,14 @@ let g = db(v(out)/v(inp))
 meas ac gain_db find g at=1
 let g3 = gain_db - 3
 meas ac f3db_hz when g=g3 fall=1
-meas ac ugb_hz when g=0 fall=1
-let ugb_mhz = ugb_hz/1e6
-print gain_db f3db_hz ugb_mhz
+* The unity-gain crossing exists only above 0 dB; below it the gain row
+* judges the amplifier, not a measure that found nothing.
+if gain_db > 0
+  meas ac ugb_hz when g=0 fall=1
+  let ugb_mhz = ugb_hz/1e6
+  print gain_db f3db_hz ugb_mhz
+else
+  print gain_db f3db_hz
+end
 .endc
 .end

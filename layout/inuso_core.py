@@ -18,7 +18,7 @@ LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 # MATCHING CHOICES
 PAIR_TOP, PAIR_BOTTOM = "AABBBBAA", "BBAAAABB"  # finger by finger; fingers 2k, 2k + 1 share a drain
 PAIR = {"A": ("inp", "x1"), "B": ("inn", "x2")}  # M1, M2: gate, drain
-MIRROR = "AABBBBAA"
+MIRROR_TOP, MIRROR_BOTTOM = "AABBBBAA", "BBAAAABB"
 MIRROR_DRAIN = {"A": "x1", "B": "x2"}        # M4, M3
 MIRROR_GATE = "x2"                           # the diode side
 # Trim units by distance from the row's centre: each entry is the pair of positions 19 - k and 20 + k.
@@ -108,13 +108,13 @@ def contacts(xc, y1, y2):
     return m0 - 0.06, m0 + span + 0.06
 
 
-def mos(x, y, kind, w, l, gates, strips, head, offset=0.0, tied=(), wide=None):
+def mos(x, y, kind, w, l, gates, strips, head, offset=0.0, tied=None, wide=None):
     """A row of fingers on one diffusion, its lower left corner at (x, y). gates and strips name the net of
     each finger and of each strip (None: an uncontacted node between two fingers in series). The gate
     contacts lie above ('up') or below ('down') the row, offset from each finger's centre; a tied finger
-    (a dummy) has its gate joined in li to the end strip beside it. wide widens an end strip, whose
-    contact then sits at its outer end. Returns {strip: (net, x, met1 bottom, met1 top)}, [(net, x, y)]
-    of the gate contacts."""
+    (a dummy, tied = {finger: strip}) has its gate joined in li to a strip beside it. wide widens an end
+    strip, whose contact then sits at its outer end. Returns {strip: (net, x, met1 bottom, met1 top)},
+    [(net, x, y)] of the gate contacts."""
     count = len(gates)
     widths = [(wide or {}).get(i, 0.29 if net else 0.3) for i, net in enumerate(strips)]
     starts, fingers, at = [], [], x
@@ -138,14 +138,14 @@ def mos(x, y, kind, w, l, gates, strips, head, offset=0.0, tied=(), wide=None):
     yc = edge + sign * 0.385
     heads, xs = [], []
     for i, gx in enumerate(fingers):
-        xc = gx + l / 2 + (0 if i in tied else offset)
+        xc = gx + l / 2 + (0 if i in (tied or {}) else offset)
         rect(POLY, gx, far, gx + l, edge + sign * 0.55)
         rect(POLY, min(gx, xc - 0.135), edge + sign * 0.22, max(gx + l, xc + 0.135), edge + sign * 0.55)
         square(LICON, xc, yc, 0.085)
         rect(LI, xc - 0.115, yc - 0.165, xc + 0.115, yc + 0.165)
         xs.append(xc)
-        if i in tied:
-            side = strip[0 if i == 0 else count]
+        if i in (tied or {}):
+            side = strip[tied[i]]
             inner = y + 0.2 if head == "down" else y + w - 0.2
             rect(LI, min(side[1] - 0.085, xc - 0.115), inner, max(side[1] + 0.085, xc + 0.115), yc + sign * 0.165)
         else:
@@ -206,8 +206,8 @@ def mim(x, y):
 
 def units(x0, y0, drains):
     """The trim DAC's long pfets, one vertical diffusion strip each (W = 0.42) under one gate band
-    (L = 20) on vbpt; sources at the top, drains at the bottom. The end dummies have source, drain and
-    gate on vbpt. Returns [(net, x)] of the drain contacts and the x of the band's two contact columns."""
+    (L = 20) on vbpt; sources at the top, drains at the bottom. Returns [(net, x)] of the drain contacts
+    (the end dummies' on vss) and the x of the band's two contact columns."""
     pitch, top_y = 0.69, y0 + 20.58
     xs = [x0 + i * pitch for i in range(len(drains))]
     for xd in xs:
@@ -226,17 +226,13 @@ def units(x0, y0, drains):
         rect(NPC, xc - 0.185, y0 + 0.37, xc + 0.185, y0 + 20.21)
         rect(LI, xc - 0.085, y0 + 0.04, xc + 0.085, top_y - 0.04)
         rect(MET1, xc - 0.115, y0 + 0.5, xc + 0.115, y0 + 19.85)
-    for xd, xc in ((xs[0], columns[0]), (xs[-1], columns[1])):
-        for yc in (y0 + 0.145, top_y - 0.145):
-            rect(LI, min(xc - 0.085, xd + 0.045), yc - 0.105, max(xc + 0.085, xd + 0.375), yc + 0.105)
     out = []
     for xd, net in zip(xs, drains):
-        if net != "dummy":
-            xc = xd + 0.21
-            for yc in (y0 + 0.145, top_y - 0.145):
-                square(MCON, xc, yc, 0.085)
-                rect(MET1, xc - 0.115, yc - 0.145, xc + 0.115, yc + 0.145)
-            out.append((net, xc))
+        xc = xd + 0.21
+        for yc in (y0 + 0.145, top_y - 0.145):
+            square(MCON, xc, yc, 0.085)
+            rect(MET1, xc - 0.115, yc - 0.145, xc + 0.115, yc + 0.145)
+        out.append(("vss" if net == "dummy" else net, xc))
     return out, columns
 
 
@@ -244,11 +240,16 @@ def units(x0, y0, drains):
 # the nfets below in one p+ ring, C_c on the right.
 P_RING, W_RING = (0.0, 0.0, 96.0, 23.45), (0.0, 30.6, 89.45, 53.65)
 VSS_Y, VDD_Y = 0.225, 53.425
-C1 = {"x2": 24.3, "x1": 25.0, "vbpt": 25.7, "nf": 26.4, "n0": 27.1, "n1": 27.8, "n2": 28.5, "n3": 29.2, "n4": 29.9}
+# x1 and x2 run as mirror images: in C1 side by side between two vss shields, in C2 and C4 in the
+# opposite order from the pair's rows, so that each crosses the other's and the tail's tracks as often.
+C1 = {"x1": 24.5, "x2": 25.1, "vbpt": 26.3, "nf": 26.9, "n0": 27.5, "n1": 28.1, "n2": 28.7, "n3": 29.3, "n4": 29.9}
+C1_SHIELDS = (23.9, 25.7)
 C1_RIGHT = {"out": 27.1, "vdd": 29.9}
 C2 = {"tail": 20.6, "x1": 21.3, "x2": 22.0, "out": 20.6}
 C3 = {"inn": 11.6, "inp": 12.3}
-C4 = {"vbn": 1.4, "tail": 2.1, "x1": 2.8, "x2": 3.5}
+C4 = {"vbn": 1.0, "x1": 2.1, "x2": 2.8, "tail": 3.5}
+MIRROR_GATE_Y = 42.465                       # the mirror's upper row
+MIRROR_DRAINS = {"x1": 47.25, "x2": 48.45}
 ring(*P_RING, "p", {"bottom", "left", "right"})
 ring(*W_RING, "n", {"top", "left", "right"})
 label("vss", MET1, 30.0, VSS_Y)
@@ -289,9 +290,10 @@ for k, entry in enumerate(UNIT_PAIRS):
 UNITS_Y = 32.0
 drains, columns = units(20.0, UNITS_Y, ["dummy"] + row + ["dummy"])
 for net, xc in drains:
-    drop(xc, UNITS_Y, C1[net])
+    drop(xc, UNITS_Y, C1_SHIELDS[1] if net == "vss" else C1[net])
     wire(xc, UNITS_Y + 20.3, VDD_Y)
-    reach("C1." + net, xc)
+    if net != "vss":
+        reach("C1." + net, xc)
 for xc in columns:
     drop(xc, UNITS_Y + 0.5, C1["vbpt"])
     reach("C1.vbpt", xc)
@@ -302,36 +304,65 @@ reach("C4.vbn", *[xc for _, xc, _ in heads])
 label("vbn", MET2, 22.0, C4["vbn"])
 
 # AMPLIFIER: input pair, common-centroid cross-quad, with the tail M5 beside
+# Each end dummy has its gate and outer side on vss, so that its two sides lie on different nets:
+# Magic gives a dummy whose sides share one net that net's whole diffusion area, on top of the
+# fingers' own shares. The outer strips of both rows share one line down to the ring.
 CENTRE = 58.5
 for letters, y, head, offset, tracks in ((PAIR_TOP, 13.7, "down", -0.25, C2), (PAIR_BOTTOM, 4.2, "up", 0.25, C4)):
-    gates = ["tail"] + [PAIR[s][0] for s in letters] + ["tail"]
-    strips = ["tail", "tail"] + [n for s in letters[::2] for n in (PAIR[s][1], "tail")] + ["tail"]
-    strip, heads = mos(CENTRE - 6.595, y, "n", 6.0, 1.0, gates, strips, head, offset, tied=(0, 9))
-    route(strip, heads, {**tracks, **C3})
-    for _, xc, _, _ in strip.values():
-        for net in ("tail", "x1", "x2"):
-            reach(f"{'C2' if tracks is C2 else 'C4'}.{net}", xc)
+    gates = ["vss"] + [PAIR[s][0] for s in letters] + ["vss"]
+    strips = ["vss", "tail"] + [n for s in letters[::2] for n in (PAIR[s][1], "tail")] + ["vss"]
+    strip, heads = mos(CENTRE - 6.595, y, "n", 6.0, 1.0, gates, strips, head, offset, tied={0: 0, 9: 10})
+    route(strip, heads, {**tracks, **C3}, down_to={"vss": VSS_Y})
+    for net, xc, _, _ in strip.values():
+        if net == "tail":
+            reach(f"{'C2' if tracks is C2 else 'C4'}.tail", xc)
 strip, heads = mos(69.0, 4.2, "n", 5.0, 2.0, ["vbn"] * 4, ["vss", "tail", "vss", "tail", "vss"], "down")
 route(strip, heads, C4, down_to={"vss": VSS_Y})
 reach("C4.tail", *[s[1] for s in strip.values()])
 reach("C4.vbn", *[xc for _, xc, _ in heads])
-for name in ("C2.tail", "C2.x1", "C2.x2", "C4.tail", "C4.x1", "C4.x2", "C1.x1", "C1.x2"):
-    reach(name, CENTRE - 8.0, CENTRE + 9.0)
+for name in ("C2.x1", "C2.x2", "C4.x1", "C4.x2", "C1.x1", "C1.x2"):
+    reach(name, CENTRE - 8.0, CENTRE + 8.0)
+reach("C2.tail", CENTRE - 8.0, CENTRE + 8.0)
+reach("C4.tail", CENTRE - 8.0)
 riser(CENTRE - 8.0, [C1["x1"], C2["x1"], C4["x1"]])
 riser(CENTRE + 8.0, [C1["x2"], C2["x2"], C4["x2"]])
-riser(CENTRE + 9.0, [C2["tail"], C4["tail"]])
+riser(CENTRE, [C2["tail"], C4["tail"]])
+
+# vss shields outside the outermost x tracks of C2 and C4 (x2 above, x1 below), each joined to its ring
+for y, ring_y in ((C2["x2"] + 0.6, P_RING[3] - 0.225), (C4["x1"] - 0.6, VSS_Y)):
+    track(y, CENTRE - 8.0, CENTRE + 8.0)
+    via1(CENTRE - 7.3, y)
+    wire(CENTRE - 7.3, min(y, ring_y), max(y, ring_y))
 for net, y in C3.items():
     track(y, CENTRE - 6.3, CENTRE + 6.3)
     label(net, MET2, CENTRE, y)
 
-# AMPLIFIER: mirror, interdigitated, in the n-well
-gates = ["vdd"] + [MIRROR_GATE] * 8 + ["vdd"]
-strips = ["vdd", "vdd"] + [n for s in MIRROR[::2] for n in (MIRROR_DRAIN[s], "vdd")] + ["vdd"]
-strip, heads = mos(CENTRE - 7.595, 32.2, "p", 12.0, 1.2, gates, strips, "down", tied=(0, 9))
-route(strip, heads, C1, up_to={"vdd": VDD_Y})
+# AMPLIFIER: mirror, common-centroid cross-quad in the n-well
+# Both rows have their gate contacts below them: the lower row's drop to C1, the upper row's join a
+# met2 track between the rows, and its drains join two tracks across it, with risers of their own
+# near the centre, away from the trim row's vbpt band.
+# The dummies' gates are tied to their inner (vdd) strips and their outer strips are on vss, joined
+# to a stretch of met1 on the p+ ring's top side.
+ring_top = P_RING[3] - 0.225
+for letters, y, gate_tracks, drain_tracks in ((MIRROR_BOTTOM, 31.9, C1, C1),
+                                              (MIRROR_TOP, 42.85, {MIRROR_GATE: MIRROR_GATE_Y}, MIRROR_DRAINS)):
+    gates = ["vdd"] + [MIRROR_GATE] * 8 + ["vdd"]
+    strips = ["vss", "vdd"] + [n for s in letters[::2] for n in (MIRROR_DRAIN[s], "vdd")] + ["vss"]
+    strip, heads = mos(CENTRE - 7.595, y, "p", 10.0, 1.2, gates, strips, "down", tied={0: 1, 9: 9})
+    route(strip, [], drain_tracks, up_to={"vdd": VDD_Y}, down_to={"vss": ring_top})
+    route({}, heads, gate_tracks)
+upper = {net: [y, C1[net]] for net, y in MIRROR_DRAINS.items()}
+upper[MIRROR_GATE].append(MIRROR_GATE_Y)
+for y in (MIRROR_GATE_Y, *MIRROR_DRAINS.values()):
+    track(y, CENTRE - 6.0, CENTRE + 6.0)
+riser(CENTRE - 1.0, upper["x1"])
+riser(CENTRE + 1.0, upper["x2"])
+rect(MET1, CENTRE - 8.5, ring_top - 0.165, CENTRE + 8.5, ring_top + 0.165)
+for i in range(33):
+    square(MCON, CENTRE - 8.16 + 0.51 * i, ring_top, 0.085)
 
 # AMPLIFIER: second stage M6 (n-well), M7, R_z and C_c
-strip, heads = mos(81.0, 32.2, "p", 7.75, 0.5, ["x1"] * 8, ["vdd", "out"] * 4 + ["vdd"], "down")
+strip, heads = mos(81.0, 32.2, "p", 12.5, 0.5, ["x1"] * 8, ["vdd", "out"] * 4 + ["vdd"], "down")
 route(strip, heads, {"x1": C1["x1"], "out": C1_RIGHT["out"]}, up_to={"vdd": VDD_Y})
 reach("C1.x1", *[xc for _, xc, _ in heads])
 reach("C1.out", *[s[1] for s in strip.values()], 90.5)
@@ -368,7 +399,11 @@ riser(90.5, [C2["out"], C1_RIGHT["out"]])
 rect(MET3, 90.3, C1_RIGHT["out"] - 0.5, SHEET[0] + 0.5, C1_RIGHT["out"] + 0.5)
 label("out", MET3, 107.9, 20.0)
 
-# TRACKS
+# TRACKS: the vss shields beside x1 and x2 reach the p+ ring's left side
+for y in C1_SHIELDS:
+    track(y, 0.225, spans["C1.vbpt"][1])
+    via1(0.225, y)
+wire(0.225, P_RING[3] - 0.3, max(C1_SHIELDS))
 for name, (x1, x2) in spans.items():
     channel, net = name.split(".")
     track({"C1": {**C1, **C1_RIGHT}, "C2": C2, "C4": C4}[channel][net], x1, x2)

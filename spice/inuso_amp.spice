@@ -19,30 +19,43 @@
 * V_GS about 0.67 V, so the tail node stays near 0.2 V at ss_cold.
 XM1 x1 inp tail vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XM2 x2 inn tail vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* Mirror load: W/L = 40 keeps V_SG near 1.25 V at ss_cold (1.62 V; the
-* pfet's |V_T| is near 1 V), so x1, x2 sit near 0.37 V, above the pair's
-* 0.18 V tail. g_mp/g_mn is then about 0.6, not 0.4: a lower ratio needs more
-* V_SG than 1.62 V leaves. W*L = 58 um^2 instead (sigma(V_T) about 0.8 mV)
-* holds sigma(V_os) near 1.0 mV (24 seeds at tt: 0.99 mV); larger would slow
-* the mirror pole (C_gs about 0.3 pF each). M3 is the diode (x2).
-XM3 x2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1.2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XM4 x1 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1.2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* Pair's end dummies, one finger (6/1) at each end of each row: gate and
+* outer side on vss, inner side on the tail (off).
+XMD1 tail vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=0.87 as=1.74 pd=6.29 ps=12.58
+XMD2 tail vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=0.87 as=1.74 pd=6.29 ps=12.58
+XMD3 tail vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=0.87 as=1.74 pd=6.29 ps=12.58
+XMD4 tail vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=0.87 as=1.74 pd=6.29 ps=12.58
+* Mirror load: W/L = 80/1.2 (67) keeps V_SG near 1.24 V at sf, -40 C,
+* 1.62 V (the pfet's |V_T| near 1 V there), so x1, x2 sit near 0.38 V and
+* the pair keeps 0.16 V of V_DS over its 0.21 V tail. With 48/1.2 it kept
+* 0.13 V, and PSRR fell to 48 dB there. g_mp/g_mn is then about 0.7, not 0.4:
+* a lower ratio needs more V_SG than 1.62 V leaves. W*L = 96 um^2 (sigma(V_T)
+* about 0.6 mV) holds sigma(V_os) below 1.0 mV (code-0 offset of 24 seeds at
+* tt: 0.78 mV, 0.81 mV with 48/1.2). M3 is the diode (x2).
+XM3 x2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1.2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XM4 x1 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1.2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* Mirror's end dummies, one finger (10/1.2) at each end of each row: gate and
+* inner side on vdd, outer side on vss (off).
+XMD5 vss vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=1.45 pd=20.58 ps=10.29
+XMD6 vss vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=1.45 pd=20.58 ps=10.29
+XMD7 vss vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=1.45 pd=20.58 ps=10.29
+XMD8 vss vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=1.45 pd=20.58 ps=10.29
 * Tail sink: 5 x the 4/2 bias diode = 50 uA (slew 50 V/us into 1 pF C_c).
 XM5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Stage 2 pfet: 110 uA; W/L = 62/0.5 gives the same V_SG as the mirror
-* (x1 within 9 mV of x2 at tt, ss_cold, ss_hot; 24 mV at ff_hot), so the
-* systematic offset stays below 0.2 mV and the pair's drains match, which
-* holds PSRR at ss_cold, where the pair has only 0.19 V of V_DS (with 50/0.5,
-* x1 sat 28 mV low there and PSRR fell to 49 dB). L = 0.5 keeps C_gs at x1
-* near 0.2 pF.
-XM6 out x1 vdd vdd sky130_fd_pr__pfet_01v8 w=62 l=0.5 nf=1 ad=17.98 as=17.98 pd=124.58 ps=124.58
+* Stage 2 pfet: 110 uA; W/L = 100/0.5 gives the mirror's V_SG, so the pair's
+* drains match (extracted core: x1 within 8 mV of x2 at tt, ss_cold, ss_hot
+* and sf_cold, 22 mV at ff_hot) and the systematic offset stays below
+* 0.2 mV. With the pair's V_DS as low as 0.16 V, PSRR at sf_cold rests on
+* that match: 57 dB with x1 7 mV low, 54 dB with 96/0.5 (10 mV low).
+* L = 0.5 keeps C_gs at x1 near 0.3 pF.
+XM6 out x1 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 * Stage 2 sink: 10 x the bias diode, 100 uA (110 at V_DS = 0.9 V); L = 2
 * for output resistance.
 XM7 out vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * R_z: triode nfet, gate at vdd, source at x1: V_GS = V_SG(M6), so its
-* conductance follows g_m6 (R_z*g_m6 from 1.2 at ss_cold to 3.1 at
-* ff_hot; 1.6 kOhm at tt); W = 2 gave up to 4.7 and a zero below the
-* crossover; 3.5 puts the zero near or above it.
+* conductance follows g_m6 (R_z*g_m6 from 1.6 at ss_cold to 4.4 at
+* ff_hot; 1.8 kOhm at tt). With the 62/0.5 stage-2 pfet, W = 2 gave up to
+* 4.7 and a zero below the crossover; 3.5 puts the zero near the crossover.
 XMZ x1 vdd cz vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
 * C_c: 8 MIM units of 125 fF (1 pF); bottom plate (metal3, the larger
 * parasitic) on out, the low-impedance side.

@@ -54,7 +54,8 @@ HEADER = """\
 * geometry, act as one 4/16 copy: about 1.0 uA (1.25 uA ideal, less at the
 * stack's low V_DS), a ratio that holds over corners (a narrow 0.42 um copy
 * drifted by +-20 %). Into a pfet diode of 8 units: I_u about 0.13 uA, set
-* for a 0.5 mV step at tt. Reference plus units: about 5.1 uA in all."""
+* for a 0.5 mV step at tt. Reference, units and the two end dummies: about
+* 5.4 uA in all."""
 
 
 def netlist():
@@ -73,6 +74,11 @@ def netlist():
             out.append(mos(f"XMU{b}_{u + 1}", f"n{b}", "vbpt", "vdd", "vdd", PFET, 0.42, 20))
     out.append("* fixed unit, always into x1 (cancels the half step that steering leaves)")
     out.append(mos("XMUF", "nf", "vbpt", "vdd", "vdd", PFET, 0.42, 20))
+    out.append("* end dummies of the unit row, under the same gate band: drains on vss, each")
+    out.append("* carrying about one unit's current. With both sides on vdd, Magic would give")
+    out.append("* them the whole vdd diffusion's area; on vbpt they would be two more diode units.")
+    for i in range(2):
+        out.append(mos(f"XMX{i + 1}", "vss", "vbpt", "vdd", "vdd", PFET, 0.42, 20))
     out.append("* Steering switches: nfets (V_GS about 1.2 V at x1, x2 near 0.4 to 0.7 V;")
     out.append("* a pfet would be off there). L = 0.5 for low leakage; the currents are")
     out.append("* tiny, so on-resistance does not matter.")
