@@ -8,7 +8,7 @@ BENCH ?= mod_quiet
 CORNER ?= tt
 REVIEW_BENCHES := bias_copy sw_ron clk_timing comp_margin trim_table
 
-.PHONY: all count test sim signoff review review-ron review-corners cal-steps cal-mc-setting plot setup gds clean
+.PHONY: all count test sim signoff review review-ron review-corners cal-steps cal-mc-setting model-window-setting plot setup gds clean
 
 all: count
 
@@ -107,10 +107,11 @@ cal-steps: setup gds
 plot: count
 	$(PY) scripts/plot_mod_quiet.py build/signoff/inuso.sim.mod_quiet/spec/mod_quiet/tt/mod_wave.txt doc/plots/mod_quiet_tt.png
 
-# cal_mc's transient at its chosen integration setting against the accurate
-# one (0.1 ns, reltol 1e-4, chgtol 1e-16 throughout), nominal models, at every
-# corner: both settings' figures, their differences against 0.03 mV and the
-# CPU seconds of each go to doc/results/cal_mc_setting.txt.
+# cal_mc's transient at its chosen integration setting and settling clocks
+# against a long reference (0.1 ns, reltol 1e-4, chgtol 1e-16 throughout, 20
+# settling clocks), nominal models, at every corner: both runs' figures,
+# their differences against 0.03 mV, the normal-mode figure of each settling
+# pair and the CPU seconds of each go to doc/results/cal_mc_setting.txt.
 cal-mc-setting: setup gds
 	@mkdir -p doc/results build/signoff
 	@signoff sim $(CONFIG) cal_mc_setting --corner tt,ss_cold,ss_hot,ff_hot -j 3 \
@@ -119,6 +120,21 @@ cal-mc-setting: setup gds
 	  cat build/signoff/cal_mc_setting.txt; \
 	  for c in tt ss_cold ss_hot ff_hot; do echo "== $$c"; cat build/signoff/cal_mc_setting/spec/cal_mc_setting/$$c/command.log; done; \
 	  echo "exit $$status"; } > doc/results/cal_mc_setting.txt; cat doc/results/cal_mc_setting.txt
+
+# The model bench's settled window at its setting (2 ns, cal_mc's tight
+# tolerances) against the accurate one (0.1 ns, reltol 1e-4, chgtol 1e-16
+# throughout), short runs of both modes, at ff_hot and ss_cold by default:
+# the figures, their differences against 0.03 mV and the CPU seconds go to
+# doc/results/model_window_setting.txt.
+WINDOW_CORNERS ?= ff_hot,ss_cold
+model-window-setting: setup gds
+	@mkdir -p doc/results build/signoff
+	@signoff sim $(CONFIG) model_window_setting --corner $(WINDOW_CORNERS) -j 1 \
+	  --out build/signoff/model_window_setting > build/signoff/model_window_setting.txt 2>&1; status=$$?; \
+	{ echo "Written by make model-window-setting: scripts/model_bench.py --window-check through signoff sim, nominal models, the core extracted."; \
+	  cat build/signoff/model_window_setting.txt; \
+	  for c in $$(echo $(WINDOW_CORNERS) | tr , ' '); do echo "== $$c"; cat build/signoff/model_window_setting/spec/model_window_setting/$$c/command.log; done; \
+	  echo "exit $$status"; } > doc/results/model_window_setting.txt; cat doc/results/model_window_setting.txt
 
 # The drawn core (inuso_core): build/gds/inuso_core.gds and doc/plots/inuso_core_layout.png
 gds:

@@ -1,22 +1,27 @@
 * cal_mc's transient: the loop of bench/loop_bench.inc with q driven by the
 * bench, V_in = V_REF/2. scripts/cal_mc.py includes it after the kit's models,
 * the cells, the loop (loop_bench.inc with the core's line moved behind the
-* bias, so that its mismatch is drawn as in the table's run), tmax and the
-* integration setting. vo is read in phase 1 of clocks 1 to 7, 130 ns after
-* the rising clk edge.
-*   clock 0     reset
-*   clocks 1-2  normal mode, code 0, q = 1 then 0
-*   clocks 3-4  calibration mode, q = 1 with swap = 0, then q = 0 with swap = 1
-*   clock 5     code 0 -> +15 after the read; the step carries the jump, unused
-*   clock 6     normal mode, code +15, q = 0
-* Code -16 is not stepped: its jump would cost two more clocks (a fifth of the
-* run), and the two halves of the table scale alike: the transient's step over
-* the table's, at +15 against -16, differed by at most 0.12 % in the mean at
-* each corner (the earlier nine-clock cal_mc, 128 samples, extracted core).
+* bias, so that its mismatch is drawn as in the table's run), tmax, settle
+* (an even number of clocks, also set as $settle for .control) and the
+* integration setting. vo is read in phase 1 of every clock, 130 ns after the
+* rising clk edge; the measured steps begin after the settling clocks (S):
+*   clock 0           reset
+*   clocks 1-S        settling, normal mode, code 0, q = 1 then 0 in turn
+*   clocks S+1, S+2   normal mode, code 0, q = 1 then 0
+*   clocks S+3, S+4   calibration mode, q = 1 with swap = 0, then q = 0 with swap = 1
+*   clock S+5         code 0 -> +15 after the read; the step carries the jump, unused
+*   clock S+6         normal mode, code +15, q = 0
+* The bias line and the trim reference still move in the first clocks after
+* reset (at ss_cold most), so a pair read there is off its settled value by
+* up to 0.1 mV.
+* Code -16 is not stepped: its jump would cost two more clocks, and the two
+* halves of the table scale alike: the transient's step over the table's, at
+* +15 against -16, differed by at most 0.12 % in the mean at each corner (the
+* earlier nine-clock cal_mc, 128 samples, extracted core).
 VIN vin_s 0 {vref/2}
 
 * rst_n rises in the middle of phase 1 of clock 1, after phase 2 of clock 0
-* has ended, so that the first measured phase 2 is whole. The reset clock
+* has ended, so that the first phase 2 after reset is whole. The reset clock
 * also takes the vcm switch through its first cycle, whose boost capacitor
 * was fully charged by the operating point and would kick rp more than later.
 VRST rst_s 0 PWL(0 0 {1/fclk+100n} 0 {1/fclk+101n} {vdd})
@@ -27,23 +32,23 @@ VQ q_s 0 PULSE(0 {vdd} {1/fclk+110n} 1n 1n {1/fclk-1n} {2/fclk})
 * cal and swap change 2 ns after the rising clk edge, as the calibration
 * logic drives them: in the tail of the phase 2 before, where the left
 * plates decode only p2d and q
-VCAL cal_s 0 PWL(0 0 {3/fclk+2n} 0 {3/fclk+3n} {vdd} {5/fclk+2n} {vdd} {5/fclk+3n} 0)
-VSWP swap_s 0 PWL(0 0 {4/fclk+2n} 0 {4/fclk+3n} {vdd} {5/fclk+2n} {vdd} {5/fclk+3n} 0)
+VCAL cal_s 0 PWL(0 0 {(settle+3)/fclk+2n} 0 {(settle+3)/fclk+3n} {vdd} {(settle+5)/fclk+2n} {vdd} {(settle+5)/fclk+3n} 0)
+VSWP swap_s 0 PWL(0 0 {(settle+4)/fclk+2n} 0 {(settle+4)/fclk+3n} {vdd} {(settle+5)/fclk+2n} {vdd} {(settle+5)/fclk+3n} 0)
 
-* trim4..0: 00000, then 01111 (+15) from clock 5. A code change moves vo at
+* trim4..0: 00000, then 01111 (+15) from clock S+5. A code change moves vo at
 * once by the offset step (sum is held by C_i), so it comes after that
 * clock's read, and the step it lands in is not measured.
-VT0 t0_s 0 PWL(0 0 {5/fclk+150n} 0 {5/fclk+151n} {vdd})
-VT1 t1_s 0 PWL(0 0 {5/fclk+150n} 0 {5/fclk+151n} {vdd})
-VT2 t2_s 0 PWL(0 0 {5/fclk+150n} 0 {5/fclk+151n} {vdd})
-VT3 t3_s 0 PWL(0 0 {5/fclk+150n} 0 {5/fclk+151n} {vdd})
+VT0 t0_s 0 PWL(0 0 {(settle+5)/fclk+150n} 0 {(settle+5)/fclk+151n} {vdd})
+VT1 t1_s 0 PWL(0 0 {(settle+5)/fclk+150n} 0 {(settle+5)/fclk+151n} {vdd})
+VT2 t2_s 0 PWL(0 0 {(settle+5)/fclk+150n} 0 {(settle+5)/fclk+151n} {vdd})
+VT3 t3_s 0 PWL(0 0 {(settle+5)/fclk+150n} 0 {(settle+5)/fclk+151n} {vdd})
 VT4 t4_s 0 0
 
-* end of the reset clock: the integration setting is loose before it and
-* tight from the first read on. Errors in the reset clock are wiped by the
-* reset; the unused step's errors carried into the next measured step at
-* ff_hot (0.036 mV), so it stays tight.
-VRESET reset_done 0 PWL(0 0 {1/fclk+130n} 0 {1/fclk+131n} 1)
+* end of the settling clocks: the integration setting is loose before it
+* and tight from the first measured read on. Errors before it are wiped by
+* the reset or taken up by the settling; the unused step's errors carried
+* into the next measured step at ff_hot (0.036 mV), so it stays tight.
+VRESET reset_done 0 PWL(0 0 {(settle+1)/fclk+130n} 0 {(settle+1)/fclk+131n} 1)
 VPERIOD period 0 {1/fclk}
 
 * The operating point starts with vo and sum at vcm. Without it, the reset
@@ -52,7 +57,7 @@ VPERIOD period 0 {1/fclk}
 * 60 mV, which then settles for some 3 us and moves each step by up to 0.1 mV.
 .ic v(vo)={vcm} v(sum)={vcm}
 .save v(vo) v(reset_done) v(period)
-.tran {tmax} {7/fclk+131n} 0 {tmax}
+.tran {tmax} {(settle+7)/fclk+131n} 0 {tmax}
 
 .control
 set num_threads=1
@@ -63,11 +68,12 @@ delete all
 option $tight
 resume
 
-* vo in phase 1 of clocks 1 to 7, 130 ns after the rising clk edge
+* vo in phase 1 of clocks 1 to S+7, 130 ns after the rising clk edge
 let clock = 1
-while clock < 8
+let last = $settle + 7
+while clock <= last
   let instant = clock*v(period)[0] + 130e-9
-  meas tran read$&clock find v(vo) at=$&instant
+  meas tran vo_clock$&clock find v(vo) at=$&instant
   let clock = clock + 1
 end
 

@@ -14,15 +14,22 @@ import spectrum  # noqa: E402
 
 # Each mode's run, as the model bench's transistor runs drive it: three reset
 # clocks, two discarded decisions, 128 counted and one clock more for the end
-# state; in calibration mode swap rises after 64 counted decisions
+# state; in calibration mode swap rises after 64 counted decisions. A settled
+# window of 8 clocks follows for the mean effective input at 0.1 mV (swap
+# falls after its first 4 in calibration mode), and one clock more for its
+# end state.
 RESET_CLOCKS = 3
 DISCARDED = 2
 COUNTED = 128
 SWAP_AFTER = 64
-CLOCKS = RESET_CLOCKS + DISCARDED + COUNTED + 1
 FIRST = RESET_CLOCKS + DISCARDED
 LAST = FIRST + COUNTED - 1
 SWAP_AT = FIRST + SWAP_AFTER
+WINDOW = 8
+WINDOW_FIRST = LAST + 2
+WINDOW_LAST = WINDOW_FIRST + WINDOW - 1
+SWAP_BACK_AT = WINDOW_FIRST + WINDOW // 2
+CLOCKS = WINDOW_LAST + 2
 
 # SNDR record: 2^20 clocks, a -6 dBFS sine at bin 43 (205 Hz at 5 MHz), a 1 kHz band
 RECORD = 2 ** 20
@@ -33,7 +40,7 @@ AMPLITUDE_DBFS = -6
 
 def schedule(cal):
     """(reset, swap) of every clock of one mode's run."""
-    return [(n < RESET_CLOCKS, int(cal and n >= SWAP_AT)) for n in range(CLOCKS)]
+    return [(n < RESET_CLOCKS, int(cal and SWAP_AT <= n < SWAP_BACK_AT)) for n in range(CLOCKS)]
 
 
 def mean_input(q, v, first, last, loop):
@@ -45,18 +52,35 @@ def mean_input(q, v, first, last, loop):
     return loop.v_ref * ones / n + drift / (loop.k * n)
 
 
-def one_mode(loop, cal):
-    """Ones and mean effective input of one mode's run of the model."""
+def states(loop, cal):
+    """q and the state v at each clock of one mode's run of the model."""
     modulator = model.Modulator(loop)
     q, v = [], []
     for reset, swap in schedule(cal):
         v.append(modulator.v)
         q.append(modulator.clock(cal, swap, 0, reset))
+    return q, v
+
+
+def one_mode(loop, cal):
+    """Ones and mean effective input of the counted clocks of one mode's run."""
+    q, v = states(loop, cal)
     return sum(q[FIRST:LAST + 1]), mean_input(q, v, FIRST, LAST, loop)
+
+
+def window(loop, cal):
+    """Mean effective input over the settled window of one mode's run,
+    without noise: the transistor runs have none."""
+    q, v = states(dataclasses.replace(loop, noise=0.0, flicker=0.0), cal)
+    return mean_input(q, v, WINDOW_FIRST, WINDOW_LAST, loop)
 
 
 def two_modes(loop):
     return {"normal": one_mode(loop, False), "cal": one_mode(loop, True)}
+
+
+def two_windows(loop):
+    return {"normal": window(loop, False), "cal": window(loop, True)}
 
 
 def sine_record(loop):
@@ -90,9 +114,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         loop, about = model.read_parameters(args.parameters)
-        found = two_modes(loop)
+        found, settled = two_modes(loop), two_windows(loop)
         results = {"normal_ones": found["normal"][0], "normal_veff_v": found["normal"][1],
-                   "cal_ones": found["cal"][0], "cal_veff_v": found["cal"][1]}
+                   "normal_window_veff_v": settled["normal"],
+                   "cal_ones": found["cal"][0], "cal_veff_v": found["cal"][1], "cal_window_veff_v": settled["cal"]}
         if args.sndr or args.spectrum:
             record = loop.v_ref * sine_record(loop)
             results["sndr_db"] = float(spectrum.sndr(record, loop.fclk, SIGNAL_BIN, BAND))

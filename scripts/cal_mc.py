@@ -17,16 +17,22 @@ TABLE = ROOT / "bench" / "cal_mc_table.inc"
 STEPS = ROOT / "bench" / "cal_mc_steps.inc"
 BLOCKS = ("inuso_bias", "inuso_clkgen", "inuso_sw", "inuso_core", "inuso_comp")
 
-# Integration settings of the transient: tmax, the .option line, and the
-# tolerances across the reset clock (loose) and from the first read on
-# (tight). The chosen one agrees with the accurate one within AGREEMENT at
-# every corner (make cal-mc-setting, doc/results/cal_mc_setting.txt).
+# Integration settings of the transient: tmax, the .option line, the
+# tolerances across the reset and settling clocks (loose) and from the first
+# measured read on (tight), and the settling clocks after reset. The chosen
+# one agrees with the reference, a long run at the accurate setting
+# throughout, within AGREEMENT at every corner (make cal-mc-setting,
+# doc/results/cal_mc_setting.txt). Two settling clocks are enough: the
+# reference's pairs settle from clock 3 on, where its first pair after reset
+# reads 0.06 mV off at ss_cold. The settling clocks must not be looser than
+# the chosen setting's: with trtol=10 as well, the first measured pair read
+# as unsettled as with none.
 SETTINGS = {
-    "chosen": ("5n", "method=trap klu", "reltol=1e-3 chgtol=1e-14", "reltol=3e-4 chgtol=1e-15"),
-    "accurate": ("0.1n", "method=trap klu", "reltol=1e-4 chgtol=1e-16", "reltol=1e-4 chgtol=1e-16"),
+    "chosen": ("5n", "method=trap klu noopiter", "reltol=2e-3 chgtol=1e-13", "reltol=3e-4 chgtol=1e-15", 2),
+    "accurate": ("0.1n", "method=trap klu", "reltol=1e-4 chgtol=1e-16", "reltol=1e-4 chgtol=1e-16", 20),
 }
 AGREEMENT = 0.03e-3
-COMPARED = ("offset", "cal", "halves", "step_p15")
+COMPARED = ("offset", "cal", "halves", "step_p15", "charge_normal", "charge_cal")
 
 # step n runs from read n to read n + 1; q = 1 in odd clocks
 READS = 7
@@ -140,10 +146,16 @@ def table_of(text):
     return [values[f"table_u{u}"] for u in range(32)], values["loop_back"], [values[name] for name in BIAS_CAPS]
 
 
-def steps_of(text):
-    values = figures(text, [f"read{n}" for n in range(1, READS + 1)] + ["c_sa", "c_sb", "c_i", *BIAS_CAPS])
-    reads = {n: values[f"read{n}"] for n in range(1, READS + 1)}
-    return reads, values["c_sa"], values["c_sb"], values["c_i"], [values[name] for name in BIAS_CAPS]
+def steps_of(text, settle):
+    """vo at the measured reads 1 .. READS (clocks settle + 1 on), vo in the
+    first clock after reset, and the sample's capacitors."""
+    if settle < 0 or settle % 2:
+        raise BenchError(f"{settle} settling clocks: the count must be even, so that q = 1 leads each pair")
+    clocks = [f"vo_clock{n}" for n in range(1, settle + READS + 1)]
+    values = figures(text, clocks + ["c_sa", "c_sb", "c_i", *BIAS_CAPS])
+    trace = [values[name] for name in clocks]
+    reads = {n: trace[settle + n - 1] for n in range(1, READS + 1)}
+    return reads, trace, values["c_sa"], values["c_sb"], values["c_i"], [values[name] for name in BIAS_CAPS]
 
 
 # --- MEASUREMENT --------------------------------------------------------------
@@ -155,15 +167,17 @@ def gain(loop_back):
     return -1 / loop_back - 1
 
 
-def extract(reads, v_ref, leak):
+def extract(reads, v_ref, leak, rest=None):
     """V_eff of each measured step, from the loop equation
     v[n+1] = p v[n] + k (V_eff - V_REF q[n]) with p = 1 - leak and v taken from
-    the first read: each step's k (V_eff - V_REF q) is its increment plus
-    leak v[n]. Returns k and each V_eff less V_REF/2 (step_p15 relative to
-    normal mode at code 0) in volts."""
+    the rest level (vo in the first clock after reset; the first read unless
+    given): each step's k (V_eff - V_REF q) is its increment plus leak v[n].
+    Returns k and each V_eff less V_REF/2 (step_p15 relative to normal mode
+    at code 0) in volts."""
     if sorted(reads) != list(range(1, READS + 1)):
         raise BenchError(f"reads 1 .. {READS} are needed, not {sorted(reads)}")
-    d = {n: reads[n + 1] - reads[n] + leak * (reads[n] - reads[1]) for n in range(1, READS)}
+    rest = reads[1] if rest is None else rest
+    d = {n: reads[n + 1] - reads[n] + leak * (reads[n] - rest) for n in range(1, READS)}
     first, second = NORMAL_STEPS
     k = (d[second] - d[first]) / v_ref
     if not 0 < k < 1:
@@ -179,6 +193,25 @@ def extract(reads, v_ref, leak):
     found["cal"] = (found["cal0"] + found["cal1"]) / 2
     found["halves"] = (found["cal0"] - found["cal1"]) / 2
     return found
+
+
+def pair_offsets(trace, v_ref, leak):
+    """The normal-mode V_eff less V_REF/2 of each settling pair (q = 1 in the
+    odd clock, 0 in the next), by the pair's first clock, from vo in clocks
+    1, 2, ...: how far the loop has settled."""
+    if len(trace) < 3:
+        raise BenchError(f"{len(trace)} reads hold no step pair")
+    rest = trace[0]
+    offsets = {}
+    for first in range(1, len(trace) - 1, 2):
+        one, two, three = trace[first - 1:first + 2]
+        high = two - one + leak * (one - rest)
+        low = three - two + leak * (two - rest)
+        k = (low - high) / v_ref
+        if not 0 < k < 1:
+            raise BenchError(f"the pair at clock {first} gives k = {k:.4g}: the loop does not integrate")
+        offsets[first] = (high + low) / (2 * k)
+    return offsets
 
 
 def worst(*differences):
@@ -270,16 +303,17 @@ def simulate_table(told, folder):
 
 
 def simulate_steps(told, folder, setting):
-    tmax, options, loose, tight = SETTINGS[setting]
+    tmax, options, loose, tight, settle = SETTINGS[setting]
     loop_path = folder / "cal_mc_loop.inc"
     loop_path.write_text(core_first(LOOP.read_text()))
     path = folder / f"cal_mc_steps_{setting}.sp"
     path.write_text(deck(f"cal_mc steps: {told['corner']} sample {told['seed']}, {setting} setting",
                          told["header"], told["netlist"],
-                         [f'.include "{loop_path}"', f".param tmax={tmax}", f".option {options}",
-                          ".control", f"set loose = ( {loose} )", f"set tight = ( {tight} )", ".endc", f'.include "{STEPS}"']))
+                         [f'.include "{loop_path}"', f".param tmax={tmax} settle={settle}", f".option {options}",
+                          ".control", f"set loose = ( {loose} )", f"set tight = ( {tight} )", f"set settle = {settle}",
+                          ".endc", f'.include "{STEPS}"']))
     text, seconds = run(path)
-    return (*steps_of(text), seconds)
+    return (*steps_of(text, settle), seconds)
 
 
 def same_draw(first, second):
@@ -290,23 +324,34 @@ def same_draw(first, second):
 def measure(told):
     folder = pathlib.Path(told["dir"])
     table, loop_back, bias_table, table_seconds = simulate_table(told, folder)
-    reads, c_sa, c_sb, c_i, bias_steps, steps_seconds = simulate_steps(told, folder, "chosen")
+    reads, trace, c_sa, c_sb, c_i, bias_steps, steps_seconds = simulate_steps(told, folder, "chosen")
     same_draw(bias_table, bias_steps)
     leak = (c_sa + c_sb) / c_i / gain(loop_back)
-    steps = extract(reads, told["vref"], leak)
+    steps = extract(reads, told["vref"], leak, trace[0])
     figures = sample(table, loop_back, steps, c_sa, c_sb, c_i, told["vref"], told["temp"], told["seed"])
     return figures | {"cpu_table_s": table_seconds, "cpu_steps_s": steps_seconds}
 
 
+def compared(steps, table):
+    """The figures that the setting check compares, in volts: the steps'
+    own and each mode's charge term (its V_eff less the table's offset at
+    code 0)."""
+    return {name: steps[name] for name in ("offset", "cal", "halves", "step_p15")} | {
+        "charge_normal": steps["offset"] - table[16], "charge_cal": steps["cal"] - table[16]}
+
+
 def setting_check(told):
-    """The transient's figures at the chosen and the accurate setting."""
+    """The transient's figures at the chosen setting and clocks against the
+    reference's, and the reference's settling pairs."""
     folder = pathlib.Path(told["dir"])
     table, loop_back, bias_table, _ = simulate_table(told, folder)
-    found, seconds = {}, {}
+    found, seconds, traces = {}, {}, {}
     for setting in ("chosen", "accurate"):
-        reads, c_sa, c_sb, c_i, bias_steps, seconds[setting] = simulate_steps(told, folder, setting)
+        reads, trace, c_sa, c_sb, c_i, bias_steps, seconds[setting] = simulate_steps(told, folder, setting)
         same_draw(bias_table, bias_steps)
-        found[setting] = extract(reads, told["vref"], (c_sa + c_sb) / c_i / gain(loop_back))
+        leak = (c_sa + c_sb) / c_i / gain(loop_back)
+        found[setting] = compared(extract(reads, told["vref"], leak, trace[0]), table)
+        traces[setting] = pair_offsets(trace[:SETTINGS[setting][4] + 3], told["vref"], leak)
     figures = {}
     for name in COMPARED:
         chosen, accurate = found["chosen"][name], found["accurate"][name]
@@ -315,6 +360,8 @@ def setting_check(told):
     difference = abs(worst(*(found["chosen"][name] - found["accurate"][name] for name in COMPARED)))
     figures |= {"worst_diff_mv": difference * 1e3, "setting_pass": int(difference <= AGREEMENT),
                 "cpu_chosen_s": seconds["chosen"], "cpu_accurate_s": seconds["accurate"]}
+    figures |= {f"settling_{setting}_clock{first}_mv": offset * 1e3
+                for setting in ("chosen", "accurate") for first, offset in traces[setting].items()}
     return figures
 
 
@@ -330,8 +377,9 @@ def main(argv=None):
         print(f"cal_mc: {trouble}", file=sys.stderr)
         return 1
     if args.setting_check:
-        for setting, (tmax, options, loose, tight) in SETTINGS.items():
-            print(f"{setting} setting: tmax {tmax}, {options}, from the first read {tight}, reset clock {loose}")
+        for setting, (tmax, options, loose, tight, settle) in SETTINGS.items():
+            print(f"{setting} setting: tmax {tmax}, {options}, {settle} settling clocks; "
+                  f"from the first measured read {tight}, before it {loose}")
     usage = resource.getrusage(resource.RUSAGE_SELF)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime + children_cpu()
     for name, value in figures.items():

@@ -22,12 +22,22 @@ BENCH = ROOT / "bench"
 PARENT = ROOT / "spice" / "inuso_mod.spice"
 V_IN = 0.45
 
-# The transistor runs take mod_quiet's setting, a 2 ns maximum step with the
-# default tolerances. A 5 ns step, within 0.07 mV of 0.1 ns over 16 clocks
-# at tt, lost the integrator at ss_cold (design notes).
-TRANSIENT = ".tran 1n {%d/fclk} 0 2n" % (model_run.CLOCKS + 1)
+# The counted clocks of the transistor runs take mod_quiet's setting, a 2 ns
+# maximum step with the default tolerances, which moves the mean effective
+# input by about 0.15 mV: enough for the count alone. A 5 ns step, within
+# 0.07 mV of 0.1 ns over 16 clocks at tt, lost the integrator at ss_cold
+# (design notes). The settled window after them runs at cal_mc's tight
+# tolerances, which the window check holds against the accurate setting.
+TMAX = "2n"
+WINDOW_TOLERANCES = cal_mc.SETTINGS["chosen"][3]
+ACCURATE = ("0.1n", cal_mc.SETTINGS["accurate"][3])
 STATE_BEFORE_P1_FALLS = 3e-9        # s; vo has settled in phase 1 by then
 MODES = {"normal": "mod_normal.inc", "cal": "model_cal.inc"}
+
+# The window check: a short run of each mode whose window starts 13 clocks
+# after reset, at the bench's setting and at the accurate one throughout
+CHECK_WINDOW_FIRST = 16
+AGREEMENT = 0.03e-3
 
 # 1/f fit of the input-referred density S(f) = S_w + K/f, and the white
 # part's sampled variance, from the .noise run
@@ -47,19 +57,35 @@ def parent_without_includes():
     return "".join(line for line in text.splitlines(keepends=True) if not re.match(r"(?i)\s*\.include\b", line))
 
 
-def modulator_deck(told, folder, mode):
+def modulator_deck(told, folder, mode, window_first=model_run.WINDOW_FIRST, setting="bench"):
+    """One mode's transistor run: reset, the counted clocks and the window of
+    model_run from window_first on, swap in calibration mode rising after 64
+    counted decisions and falling in the window's middle. At the bench's
+    setting the tolerances tighten at the window; at the accurate one the
+    whole run is accurate."""
     parent = folder / "inuso_mod_parent.inc"
     parent.write_text(parent_without_includes())
     bench = (BENCH / "mod_bench.inc").read_text()
     if not re.search(r"(?m)^\.param vin=%g\s*$" % V_IN, bench):
         raise BenchError(f"bench/mod_bench.inc does not set vin = {V_IN} V")
+    swap_up = min(model_run.SWAP_AT, window_first)
+    swap_down = window_first + model_run.WINDOW // 2
+    end = window_first + model_run.WINDOW
+    tmax, tight = (TMAX, WINDOW_TOLERANCES) if setting == "bench" else ACCURATE
     saved = "v(clk) v(rst_n) v(q) v(vcm) v(xdut.vo) v(xdut.p1)"
     body = [f'.include "{parent}"', "VSUP vsup 0 {vdd}", f'.include "{BENCH / "mod_bench.inc"}"',
-            f'.include "{BENCH / MODES[mode]}"', f".save {saved} i(vsup)", TRANSIENT,
-            ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
-            f"wrdata model_{mode}.txt {saved}", "quit", ".endc"]
-    path = folder / f"model_{mode}.sp"
-    path.write_text(cal_mc.deck(f"model bench: inuso_mod at {told['corner']}, {mode} mode",
+            f".param swap_up={swap_up} swap_down={swap_down}", f'.include "{BENCH / MODES[mode]}"',
+            f"VTIGHT window 0 PWL(0 0 {{{window_first}/fclk}} 0 {{{window_first}/fclk+1n}} 1)",
+            f".save {saved} i(vsup) v(window)", f".tran 1n {{{end}/fclk+190n}} 0 {tmax}",
+            ".control", "set num_threads=1"]
+    if setting == "bench":
+        body += ["stop when v(window) > 0.5", "run", "delete all", f"option {tight}", "resume"]
+    else:
+        body += [f"option {tight}", "run"]
+    stem = f"model_{mode}" if setting == "bench" else f"model_{mode}_{setting}"
+    body += ["set wr_singlescale", "set wr_vecnames", f"wrdata {stem}.txt {saved}", "quit", ".endc"]
+    path = folder / f"{stem}.sp"
+    path.write_text(cal_mc.deck(f"model bench: inuso_mod at {told['corner']}, {mode} mode, {setting} setting",
                                 told["header"], told["netlist"], body))
     return path
 
@@ -95,9 +121,9 @@ def transistor_clocks(table, vdd, fclk):
     return q, v
 
 
-def transistor_mode(q, v, loop):
-    """Ones and mean effective input of one mode's transistor run."""
-    first, last = model_run.FIRST, model_run.LAST
+def transistor_mode(q, v, loop, first=model_run.FIRST, last=model_run.LAST):
+    """Ones and mean effective input of clocks first .. last of one mode's
+    transistor run."""
     if missing := [n for n in range(first, last + 2) if n not in v or (n <= last and n not in q)]:
         raise BenchError(f"the transistor run has no decision or state at clocks {missing[:4]}")
     qs = [q.get(n, 0) for n in range(last + 2)]
@@ -133,9 +159,10 @@ def noise_fit(table):
 def parameters(told, folder):
     """The model's Loop at this corner from the block runs, and their notes."""
     table, loop_back, bias_table, table_seconds = cal_mc.simulate_table(told, folder)
-    reads, c_sa, c_sb, c_i, bias_steps, steps_seconds = cal_mc.simulate_steps(told, folder, "chosen")
+    reads, trace, c_sa, c_sb, c_i, bias_steps, steps_seconds = cal_mc.simulate_steps(told, folder, "chosen")
+    cal_mc.same_draw(bias_table, bias_steps)
     a = cal_mc.gain(loop_back)
-    steps = cal_mc.extract(reads, told["vref"], (c_sa + c_sb) / c_i / a)
+    steps = cal_mc.extract(reads, told["vref"], (c_sa + c_sb) / c_i / a, trace[0])
     _, scale = cal_mc.trim_scale(table, steps)
     table = [table[16] + scale * (value - table[16]) for value in table]
     loop = cal_mc.sample_loop(table, steps, c_sa, c_sb, c_i, a, told["vref"], told["temp"], 1)
@@ -156,6 +183,18 @@ def parameters(told, folder):
     return loop, about, seconds
 
 
+def transistor_runs(told, folder, loop, window_first, setting):
+    """Each mode's decisions and states from its transistor run, and the CPU
+    seconds of both (side by side)."""
+    paths = [modulator_deck(told, folder, mode, window_first, setting) for mode in MODES]
+    _, seconds = cal_mc.run_together(paths)
+    found = {}
+    for mode, path in zip(MODES, paths):
+        table = measure.read_table(path.with_suffix(".txt"))
+        found[mode] = transistor_clocks(table, told["vdd"], told["fclk"])
+    return found, seconds
+
+
 def measure_corner(told):
     folder = pathlib.Path(told["dir"])
     loop, about, parameter_seconds = parameters(told, folder)
@@ -163,24 +202,26 @@ def measure_corner(told):
     model.write_parameters(path, loop, about)
     loop, _ = model.read_parameters(path)
 
-    _, transient_seconds = cal_mc.run_together([modulator_deck(told, folder, mode) for mode in MODES])
-    transistor = {}
-    for mode in MODES:
-        table = measure.read_table(folder / f"model_{mode}.txt")
-        transistor[mode] = transistor_mode(*transistor_clocks(table, told["vdd"], told["fclk"]), loop)
-    predicted = model_run.two_modes(loop)
+    runs, transient_seconds = transistor_runs(told, folder, loop, model_run.WINDOW_FIRST, "bench")
+    counted = {mode: transistor_mode(*runs[mode], loop) for mode in MODES}
+    settled = {mode: transistor_mode(*runs[mode], loop, model_run.WINDOW_FIRST, model_run.WINDOW_LAST)[1]
+               for mode in MODES}
+    predicted, windows = model_run.two_modes(loop), model_run.two_windows(loop)
     sndr = model_run.sndr(loop)
 
     halves = {"normal": V_IN, "cal": loop.v_ref / 2}
     figures = {}
     for mode, prefix in (("normal", ""), ("cal", "cal_")):
-        (ones_t, veff_t), (ones_m, veff_m) = transistor[mode], predicted[mode]
+        (ones_t, count_t), (ones_m, count_m) = counted[mode], predicted[mode]
+        veff_t, veff_m = settled[mode], windows[mode]
         figures |= {
             f"{prefix}ones_transistor": ones_t, f"{prefix}ones_model": ones_m,
             f"{prefix}count_error": abs(ones_m - ones_t),
             f"{prefix}veff_transistor_mv": (veff_t - halves[mode]) * 1e3,
             f"{prefix}veff_model_mv": (veff_m - halves[mode]) * 1e3,
             f"{prefix}veff_error_mv": (veff_m - veff_t) * 1e3,
+            f"{prefix}count_veff_transistor_mv": (count_t - halves[mode]) * 1e3,
+            f"{prefix}count_veff_model_mv": (count_m - halves[mode]) * 1e3,
         }
     inband = math.sqrt(loop.noise ** 2 * 2 * model_run.BAND / loop.fclk
                        + loop.flicker * math.log(model_run.BAND * model_run.RECORD / loop.fclk))
@@ -191,6 +232,28 @@ def measure_corner(told):
         "cpu_parameters_s": parameter_seconds, "cpu_transient_s": transient_seconds,
     }
     return figures
+
+
+def window_check(told):
+    """Each mode's window at the bench's setting against the accurate one,
+    on short runs whose window starts at CHECK_WINDOW_FIRST."""
+    folder = pathlib.Path(told["dir"])
+    loop, _, _ = parameters(told, folder)
+    first, last = CHECK_WINDOW_FIRST, CHECK_WINDOW_FIRST + model_run.WINDOW - 1
+    found, seconds = {}, {}
+    for setting in ("bench", "accurate"):
+        runs, seconds[setting] = transistor_runs(told, folder, loop, first, setting)
+        found[setting] = {mode: transistor_mode(*runs[mode], loop, first, last)[1] for mode in MODES}
+    halves = {"normal": V_IN, "cal": loop.v_ref / 2}
+    figures = {}
+    for mode in MODES:
+        bench, accurate = found["bench"][mode], found["accurate"][mode]
+        figures |= {f"{mode}_bench_mv": (bench - halves[mode]) * 1e3,
+                    f"{mode}_accurate_mv": (accurate - halves[mode]) * 1e3,
+                    f"{mode}_diff_mv": (bench - accurate) * 1e3}
+    difference = abs(cal_mc.worst(*(found["bench"][mode] - found["accurate"][mode] for mode in MODES)))
+    return figures | {"worst_diff_mv": difference * 1e3, "setting_pass": int(difference <= AGREEMENT),
+                      "cpu_bench_s": seconds["bench"], "cpu_accurate_s": seconds["accurate"]}
 
 
 def environment():
@@ -204,9 +267,13 @@ def environment():
 
 
 def main(argv=None):
-    argparse.ArgumentParser(description="The model bench: block parameters, a transistor run in both modes, the model").parse_args(argv)
+    parser = argparse.ArgumentParser(description="The model bench: block parameters, a transistor run in both modes, the model")
+    parser.add_argument("--window-check", action="store_true",
+                        help="run each mode's window at the bench's and at the accurate setting and compare them")
+    args = parser.parse_args(argv)
     try:
-        figures = measure_corner(environment())
+        told = environment()
+        figures = window_check(told) if args.window_check else measure_corner(told)
     except (BenchError, cal_mc.BenchError, measure.MeasureError, model.ModelError, OSError) as trouble:
         print(f"model bench: {trouble}", file=sys.stderr)
         return 1

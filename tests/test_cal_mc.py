@@ -230,3 +230,80 @@ def test_decks_run_side_by_side_and_a_failed_one_is_refused(tmp_path):
     bad.write_text("broken\nV1 a 0 1.2\nR1 a b 1k\nXU a b nosuchsub\n.control\nop\nquit\n.endc\n.end\n")
     with pytest.raises(cal_mc.BenchError, match="bad.sp"):
         cal_mc.run_together([good, bad])
+
+
+# --- SETTLED PAIRS ------------------------------------------------------------
+
+def trace_of(settling_mv, measured, k=0.2496, leak=4e-5, start=0.9):
+    """vo in clocks 1 .. S + 7: the settling pairs at V_REF/2 plus the
+    offsets given (mV, one a pair), then the measured sequence."""
+    v_eff = [0.6 + mv * MV for mv in settling_mv for _ in range(2)] + [measured[n] for n in range(1, 7)]
+    trace, v = [start], 0.0
+    for n, value in enumerate(v_eff, 1):
+        v = (1 - leak) * v + k * (value - V_REF * (n % 2))
+        trace.append(start + v)
+    return trace
+
+
+def test_pair_offsets_follow_the_settling():
+    trace = trace_of([0.30, -0.05, 0.12], SEQUENCE)
+    offsets = cal_mc.pair_offsets(trace[:9], V_REF, 4e-5)
+    assert sorted(offsets) == [1, 3, 5, 7]
+    assert [offsets[n] / MV for n in (1, 3, 5, 7)] == pytest.approx([0.30, -0.05, 0.12, 0.4], abs=1e-6)
+
+
+def test_pair_offsets_refuse_a_dead_loop_and_a_short_trace():
+    with pytest.raises(cal_mc.BenchError, match="does not integrate"):
+        cal_mc.pair_offsets([0.9, 0.9, 0.9], V_REF, 0.0)
+    with pytest.raises(cal_mc.BenchError, match="no step pair"):
+        cal_mc.pair_offsets([0.9, 0.75], V_REF, 0.0)
+
+
+def test_extract_after_settling_takes_the_rest_level():
+    trace = trace_of([0.2] * 4, SEQUENCE)
+    reads = {n: trace[8 + n - 1] for n in range(1, 8)}
+    found = cal_mc.extract(reads, V_REF, 4e-5, trace[0])
+    assert found["offset"] == pytest.approx(0.4 * MV, abs=1e-9)
+    assert found["halves"] == pytest.approx(0.2 * MV, abs=1e-9)
+    assert found["step_p15"] == pytest.approx(7.7 * MV, abs=1e-9)
+
+
+def steps_text(settle):
+    text = "".join(f"vo_clock{n} = {0.9 - 0.15 * (n % 2 == 0):.6g}\n" for n in range(1, settle + 8))
+    return text + ("c_sa = 1.25e-13\nc_sb = 1.26e-13\nc_i = 1.0e-12\n"
+                   "@c.xbias.xcf1.c1[capacitance] = 1.29e-13\n@c.xbias.xcf2.c1[capacitance] = 1.30e-13\n")
+
+
+def test_steps_of_takes_the_reads_after_the_settling_clocks():
+    text = steps_text(4).replace("vo_clock5 = 0.9", "vo_clock5 = 0.91")
+    reads, trace, c_sa, c_sb, c_i, bias = cal_mc.steps_of(text, 4)
+    assert len(trace) == 11 and trace[4] == 0.91
+    assert reads[1] == 0.91 and reads[7] == trace[10]
+    assert (c_sa, c_sb, c_i) == (1.25e-13, 1.26e-13, 1.0e-12)
+
+
+@pytest.mark.parametrize("text, settle, words", [
+    (steps_text(4), 6, "no vo_clock12"),
+    (steps_text(4).replace("vo_clock3 = ", "vo_clock3 = x"), 4, "not a number"),
+    (steps_text(4).replace("c_i = ", "c_x = "), 4, "no c_i"),
+    (steps_text(4), 3, "must be even"),
+])
+def test_steps_of_refuses_missing_or_garbled_output(text, settle, words):
+    with pytest.raises(cal_mc.BenchError, match=words):
+        cal_mc.steps_of(text, settle)
+
+
+def test_compared_charge_terms_stand_on_the_table():
+    steps = {"offset": 0.4 * MV, "cal": 0.7 * MV, "halves": 0.2 * MV, "step_p15": 7.7 * MV, "k": 0.25}
+    table = [(c * 0.5 + 0.3) * MV for c in range(-16, 16)]
+    found = cal_mc.compared(steps, table)
+    assert found["charge_normal"] == pytest.approx(0.1 * MV)
+    assert found["charge_cal"] == pytest.approx(0.4 * MV)
+    assert set(found) == set(cal_mc.COMPARED)
+
+
+def test_the_settings_settle_for_an_even_count():
+    chosen, accurate = cal_mc.SETTINGS["chosen"], cal_mc.SETTINGS["accurate"]
+    assert chosen[4] % 2 == 0 and accurate[4] % 2 == 0
+    assert accurate[4] > chosen[4]
+    assert accurate[:4] == ("0.1n", "method=trap klu", "reltol=1e-4 chgtol=1e-16", "reltol=1e-4 chgtol=1e-16")

@@ -11,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
 import loop  # noqa: E402
+import cal_mc  # noqa: E402
 import measure  # noqa: E402
 import model_bench  # noqa: E402
 import run  # noqa: E402
@@ -113,3 +114,59 @@ def test_noise_fit_refuses_a_short_run():
         model_bench.noise_fit(short)
     with pytest.raises(measure.MeasureError, match="no column"):
         model_bench.noise_fit({"frequency": table["frequency"]})
+
+
+# --- the settled window
+
+@pytest.mark.parametrize("offset_mv", [+0.3, -0.2])
+@pytest.mark.parametrize("cal", [False, True])
+def test_the_window_reading_gives_the_model_s_own_figure(offset_mv, cal):
+    model = ideal(v_os=offset_mv * MV, c_sa=131e-15, c_sb=119e-15, p=1 - 1e-4)
+    q, v = model_bench.transistor_clocks(waveforms(model, cal), VDD, FCLK)
+    _, settled = model_bench.transistor_mode(q, v, model, run.WINDOW_FIRST, run.WINDOW_LAST)
+    assert settled == pytest.approx(run.window(model, cal), abs=1e-9)
+    assert settled == pytest.approx((0.6 if cal else 0.45) + offset_mv * MV, abs=1e-9)
+
+
+def test_a_window_cut_short_is_refused():
+    table = waveforms(ideal(), True)
+    keep = sum(1 for t in table["time"] if t < (run.WINDOW_LAST + 0.5) / FCLK)
+    q, v = model_bench.transistor_clocks({name: values[:keep] for name, values in table.items()}, VDD, FCLK)
+    model_bench.transistor_mode(q, v, ideal())
+    with pytest.raises(model_bench.BenchError, match="no decision or state"):
+        model_bench.transistor_mode(q, v, ideal(), run.WINDOW_FIRST, run.WINDOW_LAST)
+
+
+TOLD = {"corner": "tt", "header": "header.spice", "netlist": None}
+
+
+def cells(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("".join(f".subckt {name} a\n.ends\n" for name in cal_mc.BLOCKS))
+    return TOLD | {"netlist": str(path)}
+
+
+def test_the_bench_deck_tightens_at_the_window(tmp_path):
+    text = model_bench.modulator_deck(cells(tmp_path), tmp_path, "cal").read_text()
+    assert ".param swap_up=69 swap_down=138" in text
+    assert "VTIGHT window 0 PWL(0 0 {134/fclk} 0 {134/fclk+1n} 1)" in text
+    assert ".tran 1n {142/fclk+190n} 0 2n" in text
+    lines = text.splitlines()
+    assert lines.index("stop when v(window) > 0.5") < lines.index("run") < \
+        lines.index("option reltol=3e-4 chgtol=1e-15") < lines.index("resume")
+    assert "wrdata model_cal.txt" in text
+
+
+def test_the_check_deck_is_accurate_throughout(tmp_path):
+    text = model_bench.modulator_deck(cells(tmp_path), tmp_path, "cal", 16, "accurate").read_text()
+    assert ".param swap_up=16 swap_down=20" in text
+    assert ".tran 1n {24/fclk+190n} 0 0.1n" in text
+    assert "stop when" not in text
+    lines = text.splitlines()
+    assert lines.index("option reltol=1e-4 chgtol=1e-16") < lines.index("run")
+    assert "wrdata model_cal_accurate.txt" in text
+
+
+def test_the_calibration_deck_takes_its_swap_clocks():
+    text = (ROOT / "bench" / "model_cal.inc").read_text()
+    assert "{swap_up/fclk+2n}" in text and "{swap_down/fclk+2n}" in text

@@ -83,11 +83,36 @@ def test_the_command_writes_its_results(tmp_path):
 
 def test_schedule_matches_the_transistor_runs():
     normal, cal = run.schedule(False), run.schedule(True)
-    assert len(normal) == len(cal) == run.CLOCKS == 134
+    assert len(normal) == len(cal) == run.CLOCKS == 143
     assert [n for n, (reset, _) in enumerate(cal) if reset] == [0, 1, 2]
     assert not any(swap for _, swap in normal)
-    assert [n for n, (_, swap) in enumerate(cal) if swap][0] == 69
+    assert [n for n, (_, swap) in enumerate(cal) if swap] == list(range(69, 138))
     assert (run.FIRST, run.LAST) == (5, 132)
+    assert (run.WINDOW_FIRST, run.WINDOW_LAST, run.SWAP_BACK_AT) == (134, 141, 138)
+
+
+def test_the_window_reads_the_effective_input_without_noise():
+    # the noise would move an 8-clock mean by about 190 uV / sqrt(8)
+    model = ideal(v_os=2 * MV, noise=190e-6, flicker=1e-11, seed=3)
+    found = run.two_windows(model)
+    assert found["normal"] == pytest.approx(0.452, abs=1e-9)
+    assert found["cal"] == pytest.approx(0.602, abs=1e-9)
+    assert run.two_windows(ideal(v_os=-2 * MV))["normal"] == pytest.approx(0.448, abs=1e-9)
+
+
+@pytest.mark.parametrize("c_sa, c_sb", [(131.25e-15, 118.75e-15), (118.75e-15, 131.25e-15)])
+def test_the_window_takes_both_halves_in_calibration_mode(c_sa, c_sb):
+    # four clocks with each half named: V_REF/2 +- 30 mV cancel
+    assert run.window(ideal(c_sa=c_sa, c_sb=c_sb), True) == pytest.approx(0.6, abs=1e-9)
+    assert run.window(ideal(charge_cal=(0.4 * MV, 0.0)), True) == pytest.approx(0.6002, abs=1e-9)
+    assert run.window(ideal(charge_cal=(0.0, 0.4 * MV)), True) == pytest.approx(0.6002, abs=1e-9)
+
+
+def test_the_window_follows_the_leak():
+    # a leaky loop: the state's decay is put back, so the mean stays exact
+    model = ideal(p=1 - 2e-3, v_os=1 * MV)
+    assert run.window(model, False) == pytest.approx(0.451, abs=1e-9)
+    assert run.window(model, True) == pytest.approx(0.601, abs=1e-9)
 
 
 def test_mean_input_recovers_a_known_offset():
