@@ -109,16 +109,20 @@ plot: count
 
 # cal_mc's transient at its chosen integration setting and settling clocks
 # against a long reference (0.1 ns, reltol 1e-4, chgtol 1e-16 throughout, 20
-# settling clocks), nominal models, at every corner: both runs' figures,
+# settling clocks) of the same sample, at every corner, nominal and on
+# mismatch samples 1 and 2 (seeds 1 and 2): both runs' figures,
 # their differences against 0.03 mV, the normal-mode figure of each settling
 # pair and the CPU seconds of each go to doc/results/cal_mc_setting.txt.
 cal-mc-setting: setup gds
 	@mkdir -p doc/results build/signoff
-	@signoff sim $(CONFIG) cal_mc_setting --corner tt,ss_cold,ss_hot,ff_hot -j 3 \
+	@signoff sim $(CONFIG) cal_mc_setting --corner tt,ss_cold,ss_hot,ff_hot -j 4 \
 	  --out build/signoff/cal_mc_setting > build/signoff/cal_mc_setting.txt 2>&1; status=$$?; \
-	{ echo "Written by make cal-mc-setting: scripts/cal_mc.py --setting-check through signoff sim, nominal models, the core extracted."; \
-	  cat build/signoff/cal_mc_setting.txt; \
-	  for c in tt ss_cold ss_hot ff_hot; do echo "== $$c"; cat build/signoff/cal_mc_setting/spec/cal_mc_setting/$$c/command.log; done; \
+	signoff sim $(CONFIG) cal_mc_setting --corner tt,ss_cold,ss_hot,ff_hot --samples 2 -j 4 \
+	  --out build/signoff/cal_mc_setting_mc > build/signoff/cal_mc_setting_mc.txt 2>&1 || status=$$?; \
+	{ echo "Written by make cal-mc-setting: scripts/cal_mc.py --setting-check through signoff sim, the core extracted; nominal models, then mismatch samples 1 and 2."; \
+	  cat build/signoff/cal_mc_setting.txt build/signoff/cal_mc_setting_mc.txt; \
+	  for c in tt ss_cold ss_hot ff_hot; do echo "== $$c"; cat build/signoff/cal_mc_setting/spec/cal_mc_setting/$$c/command.log; \
+	    for s in 1 2; do echo "== $$c sample $$s"; cat build/signoff/cal_mc_setting_mc/spec/cal_mc_setting/$${c}_sample_$$s/command.log; done; done; \
 	  echo "exit $$status"; } > doc/results/cal_mc_setting.txt; cat doc/results/cal_mc_setting.txt
 
 # The model bench's settled window at its setting (2 ns, cal_mc's tight

@@ -21,14 +21,16 @@ BLOCKS = ("inuso_bias", "inuso_clkgen", "inuso_sw", "inuso_core", "inuso_comp")
 # tolerances across the reset and settling clocks (loose) and from the first
 # measured read on (tight), and the settling clocks after reset. The chosen
 # one agrees with the reference, a long run at the accurate setting
-# throughout, within AGREEMENT at every corner (make cal-mc-setting,
-# doc/results/cal_mc_setting.txt). Two settling clocks are enough: the
-# reference's pairs settle from clock 3 on, where its first pair after reset
-# reads 0.06 mV off at ss_cold. The settling clocks must not be looser than
-# the chosen setting's: with trtol=10 as well, the first measured pair read
-# as unsettled as with none.
+# throughout, within AGREEMENT at every corner, nominal and on mismatch
+# samples 1 and 2 (make cal-mc-setting, doc/results/cal_mc_setting.txt).
+# Two settling clocks are enough: the reference's pairs settle from clock 3
+# on, where its first pair after reset reads 0.05 mV off at ss_cold. The
+# chosen setting is tight from the start: a looser reset and settling span
+# (reltol 2e-3, chgtol 1e-13) put the first measured pair of ff_hot's
+# mismatch samples 0.05 to 0.06 mV below the reference, and four settling
+# clocks at it 0.07 mV (design notes).
 SETTINGS = {
-    "chosen": ("5n", "method=trap klu noopiter", "reltol=2e-3 chgtol=1e-13", "reltol=3e-4 chgtol=1e-15", 2),
+    "chosen": ("5n", "method=trap klu noopiter", "reltol=3e-4 chgtol=1e-15", "reltol=3e-4 chgtol=1e-15", 2),
     "accurate": ("0.1n", "method=trap klu", "reltol=1e-4 chgtol=1e-16", "reltol=1e-4 chgtol=1e-16", 20),
 }
 AGREEMENT = 0.03e-3

@@ -114,16 +114,18 @@ printed 106 with the 2 ns step but 112 with 0.5 ns. So at that corner the
 count checks the comparator only with a finer step, and comp_margin (50 ps)
 is the check that we keep.
 
-**PSRR 48.4 dB at sf, −40 C, 1.62 V: not fixed** (inuso_amp in
-inuso_core; amp_psrr, crossings, extracted core). At that crossing the
+**PSRR 48.4 dB at sf, −40 C, 1.62 V** (inuso_amp in inuso_core;
+amp_psrr, signoff/inuso_cross.toml, extracted core). At that crossing the
 slow nfet pair needs V_GS = 0.685 V, so the tail sits at 0.215 V, while the
-mirror's pfets take V_SG = 1.27 V at −40 C: x1 is at 0.346 V and the pair
-has only 0.13 V of V_DS, near the edge of saturation; x1 also sits 8 mV
-below x2, so M6's V_SG no longer matches the mirror's. PSRR falls to 48.4 dB
-against the 50 dB of the psrr row (the gain is still 68.3 dB). Every locked
-corner holds (63.0 dB worst, ss_cold). A fix moves the mirror's V_SG or the
-pair's V_GS, which changes the drawn core and every row on it, so it is left
-open as the row psrr_cross of signoff/inuso_cross.toml, in signoff/pending.
+mirror's 48/1.2 pfets took V_SG = 1.27 V at −40 C: x1 sat at 0.346 V, the
+pair had only 0.13 V of V_DS, and x1 sat 8 mV below x2, so M6's V_SG no
+longer matched the mirror's. PSRR fell to 48.4 dB against 50 (the gain was
+still 68.3 dB). Fix: the mirror at 80/1.2 (V_SG about 1.24 V there, x1 and
+x2 near 0.38 V, 0.16 V of V_DS for the pair) and M6 at 100/0.5, which keeps
+its V_SG equal to the mirror's; with 96/0.5 x1 sat 10 mV low and PSRR read
+54 dB. The crossing now reads 57.2 dB; the mirror's larger area also takes
+the code-0 offset of 24 seeds at tt from 0.81 to 0.78 mV (scratch runs, not
+committed).
 
 **Supply square on the sampling instants** (mod_ripple, make ripple-sweep,
 tt and ss_hot, extracted core). With the square's edges on the clk edges the
@@ -227,6 +229,28 @@ of the remaining clocks stay; in the whole sign-off run, eight at once, a run
 took 83 to 91 CPU-s in the mean at each corner, and cal_mc's 160 runs about
 230 CPU-min, which sets CI's time.
 
+**cal_mc's pairs read before the loop had settled** (cal_mc; R19). The
+seven-clock transient read its first step pair in the two clocks after
+reset, where the bias line and the trim reference still move. A long run at
+the accurate setting (make cal-mc-setting, nominal models, extracted core)
+shows the first pair after reset 0.05 mV above the settled value at ss_cold
+(+0.013 against −0.039 to −0.040 mV from clock 3 to clock 21), and settled
+from clock 3 on at every corner. Fix: two settling clocks (q = 1, 0) before
+the measured pairs, nine clocks a run.
+
+**Loose settling clocks moved the first pair** (cal_mc, ff_hot, mismatch
+samples 1 and 2, extracted core). With the reset and settling clocks at
+reltol 2e-3 and chgtol 1e-13 and the measured clocks at 3e-4 and 1e-15, the
+normal-mode figure read 0.049 and 0.061 mV below the reference (0.1 ns,
+reltol 1e-4, 20 settling clocks), against the 0.03 mV that the setting must
+hold; the nominal models agreed within 0.017 mV, so a check on them alone
+passed it. Four settling clocks at the loose setting read 0.068 and
+0.063 mV low, and reltol 1e-3 with chgtol 1e-14 0.034 and 0.029 mV low: the
+error of the loose span stays in the slow nodes. Fix: reltol 3e-4 and
+chgtol 1e-15 from the start; then 0.007 and 0.001 mV, the +15 step within
+0.027 mV, at 30 CPU-s a run alone against 22 (scratch runs on the two
+samples' decks, not committed; the recorded check is make cal-mc-setting).
+
 **{param} in .control** (several decks). ngspice does not substitute
 `{...}` expressions inside .control; the values are taken through
 `.meas`/`.param` lines instead.
@@ -270,8 +294,39 @@ pads; 21.5 fF is left, and the core's wiring fell from 578 to 540 fF.
 **Trim dummies on vbpt** (inuso_core; lvs). The 40 trim units share one
 gate band on vbpt, so an end dummy on that band cannot have its gate on vdd,
 and one with its source and drain on vdd would be a device that LVS must
-match. The dummies have source, drain and gate on vbpt (joined in li to the
-band's contacts), carry no current, and LVS drops them.
+match. The first dummies had source, drain and gate on vbpt, carried no
+current, and LVS dropped them; they were replaced (see the end dummies
+below).
+
+**End dummies gathered a whole diffusion's area** (inuso_core; pex). The
+pair's and the mirror's end dummies had both sides on one net (tail, vdd),
+and Magic gave such a device that net's whole diffusion area on top of the
+fingers' own shares: the extracted tail carried 49.3 µm² of source area for
+27.3 µm² drawn. Fix: each end dummy has its two sides on different nets
+(the pair's: gate and outer side on vss, inner side on the tail; the
+mirror's: gate and inner side on vdd, outer side on vss; the trim row's:
+drains on vss, each carrying about one unit's current), and both views hold
+them as devices. The extracted tail now carries 20.3 µm², x1 20.3 and x2
+19.2 µm².
+
+**x1 and x2 not mirror images** (inuso_core; pex). x1 coupled 6.44 fF to
+the tail and 2.30 fF to vbpt, x2 5.18 fF and 0.14 fF: the tracks ran in the
+same order in every channel and x1 alone passed the trim row's vbpt band.
+Fix: the mirror is a cross-quad of two rows like the pair; x1 and x2 run
+side by side between two vss shields in the upper channel and in opposite
+orders in the pair's channels, with risers at equal distances from the
+centre, away from the vbpt band. Extracted: x1 4.74 fF to the tail and
+0.09 fF to vbpt, x2 4.76 and 0.07 fF.
+
+**No check saw the placement** (inuso_core; R22, R26). DRC, LVS and every
+row pass a pair whose bottom row is drawn AABBBBAA like its top, and a first
+centroid-only test passed that slip too, since both centroids still
+coincide. Fix: layout/check_placement.py reads the GDS, extracts every
+finger with its gate and side nets, and checks each matched row's order
+against its pattern, the fingers beside the end dummies of each device, the
+pair's and the mirror's centroids, and each trim bit's places about the
+row's centre (bit 0 with the fixed unit). tests/test_placement.py draws
+copies with the slip planted (tests/cases/) and expects it caught.
 
 **Input pair gate lines** (inuso_core; matching). The cross-quad's rows
 (AABBBBAA over BBAAAABB, finger by finger, a tied dummy at each end) face one
@@ -340,6 +395,34 @@ q = 1 and then to the rail (all ones), with and without the reset latch,
 while the 2 ns step ran correctly (12-clock runs of the model deck). Fix:
 the model deck keeps mod_quiet's 2 ns step, whose count holds at every
 corner in mod_ripple.
+
+**The model rows could not see 0.1 mV** (model, every corner, extracted
+core; R21, R25). model_match compares counts of 128, 9.4 mV a count, and
+the mean effective input of the 128-clock runs, at mod_quiet's 2 ns step and
+default tolerances, read the model 0.20 mV off the transistors at ff_hot in
+normal mode and 0.24 mV in calibration mode: that setting alone moves V_eff
+by about 0.15 mV. Fix: each transistor run goes on for an 8-clock window
+after the counted clocks (swap falls in its middle in calibration mode) at
+cal_mc's tight tolerances (reltol 3e-4, chgtol 1e-15), and the model runs
+the same schedule without noise; the rows veff_error and cal_veff_error
+compare the two windows' mean effective inputs. make model-window-setting
+holds the window against 0.1 ns and reltol 1e-4 throughout (short runs,
+window from clock 16): 0.016 mV (normal) and 0.024 mV (calibration) at
+ff_hot. The 128-clock run keeps the count.
+
+**One clock without a step in a model run** (model, ff_hot, calibration
+mode, extracted core). In the 2 ns, default-tolerance part of the
+calibration-mode run, the reset latch's output (rstb in inuso_sw) rose at
+p1's falling edge in clock 14 and held the sum switch open through that
+phase 2, so the integrator took no step; the count still read 64 ones on
+both, but the count's mean effective input (printed as
+cal_count_veff_transistor_mv) read −4.6 mV. The same deck run for 18 clocks,
+or for all 142 without the kit's hsa compatibility mode, took every step,
+and runs of 16 clocks at 2 ns and 0.1 ns show the latch's storage node
+dipping 40 mV at p1's falling edge, far from its inverter's threshold: an
+event of the loose integration, not of the circuit (scratch decks, not
+committed). Not fixed: the rows read the window at tight tolerances, and
+the count row model_match, which the 2 ns span feeds, is met.
 
 **Noise is an upper estimate.** The .noise run holds the amplifier in unity
 feedback with only the comparator's input as its load, so its white noise
@@ -419,6 +502,21 @@ phase 2 of a reset clock. The same bench then read +1.1 mV at that clock.
 Benches that release rst_n in the middle of phase 1 (int_step, cal_mc,
 cal_steps) see no change. sw_ron's decode table still holds, because each
 phase 2 there follows a phase 1 with the same rst_n.
+
+**The threshold of 2049 did not centre the bracket** (inuso_cal, the
+reference SAR, cal_mc; R18, R23). From an emptied integrator a count of 4096
+rounds 4096·V_eff/V_REF, so "clear above 2049" decided at +0.44 mV and left
+−0.06 to +0.44 mV on the ideal loop at 0.5 mV steps; in the sign-off before
+the fix every one of ss_cold's 40 samples ended positive (+0.007 to
++0.495 mV). "Above 2048" decides at +0.15 mV and leaves 0.45 mV at 85 C's
+0.6 mV steps. Fix: after the 4096 counted decisions the logic takes one
+more, q_next, the sign of the integrator's final state, and clears the bit
+when 2·ones + q_next > 4098, a half count that decides at +0.29 mV: −0.20 to
++0.29 mV at 0.5 mV steps and −0.31 to +0.29 mV at 0.6 mV (model, 325 offsets
+from −7 to +7 mV). A step takes 4100 clocks; cal_logic counts 20,503 from
+rst_n's release to done. cal_logic's case plus_3p3mv has a trial of
+exactly 2049 ones with q_next = 1 (c = −6), where the dropped half count
+keeps the bit; signoff/faults/sar_half_count_dropped.patch is caught there.
 
 **cocotb's Python clock** (cal_logic). With cocotb's default clock, a Python
 coroutine, and writes held for the next read-write phase, the bench took
