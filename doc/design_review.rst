@@ -4,7 +4,10 @@ INUSO design review
 The architecture was reviewed twice before design work: a first round on
 the plan (R1 to R11), a second on its mismatch, layout and fault plan (R12
 to R17), two cases on the first transistor cut (S1, S2) and one found by
-the logic's bench (S3). Each row gives
+the logic's bench (S3). A third review of the built design found R18 to
+R22 and, on the architecture's answers, R23 to R28; R20 (the input pin)
+and R27 (cal_mc's probes on a drawn switch network) are not built yet and
+stand in signoff/pending. Each row gives
 the failing case as the review found it, its severity, the fix, the run that
 covers it and its result. Every figure names its bench, corner and netlist;
 "extracted" means the drawn core (inuso_core) from its layout with the other
@@ -28,12 +31,12 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - The SAR runs on u = c + 16 with trim4 = NOT u4, and a positive code
        raises the count.
      - The reference SAR in model/loop.py (tests/test_model.py, in ``make
-       test``): +3 mV gives c = −6, −3 mV gives c = +6, +3.3 mV gives c = −6
-       with its trial at c = −6 counting exactly 2049, 0 mV keeps c = 0, and
+       test``): +3 mV gives c = −6, −3 mV gives c = +6, +3.3 mV gives c = −7
+       through a trial at c = −6 of 2049 ones with q_next = 1, 0 mV keeps c = 0, and
        offsets beyond both ends saturate at −16 and +15 and say so: pass.
        trim_table (extracted core): +0.535 mV per code at tt, +0.484
        ss_cold, +0.589 ss_hot, +0.587 ff_hot. cal_logic (rtl/inuso_cal.sv
-       in Icarus around the model, 25 cases): the RTL reaches the reference
+       in Icarus around the model, 26 cases): the RTL reaches the reference
        SAR's code with the same trials in the same clocks for 0, ±3 mV,
        +3.3 mV, ±10 mV (saturating at −16 and +15), 16 seeded offsets, a
        finite-gain loop and two resets in mid-search: 0 failures.
@@ -66,8 +69,8 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - The residual budget does not close at ss_hot: 1.36 mV against
        1.2 mV.
      - high
-     - Clear a bit above 2049, budget the 85 C step, trim DNL ≤ 0.1 step,
-       gain ≥ 66 dB.
+     - Clear a bit above 2049 (since replaced by the half count, R23),
+       budget the 85 C step, trim DNL ≤ 0.1 step, gain ≥ 66 dB.
      - trim_table (extracted core): step 0.484 to 0.589 mV (0.589 ss_hot,
        0.587 ff_hot; 0.5997 at fs, 85 C, 1.62 V in the crossings), worst
        DNL 0.0088 step; gain ≥ 74.9 dB (amp_gain, every corner). cal_mc,
@@ -190,10 +193,11 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - Aim the first at amp_gain; add a +3.3 mV case to cal_logic.
      - The mirror-diode fault (signoff/faults/mirror_diode_x1.patch) is
        caught by the gain row in ``signoff run signoff/inuso_core.toml``.
-       The reference SAR with the threshold at 2048 ends the +3.3 mV case
-       at c = −7 (tests/test_model.py). cal_logic's +3.3 mV case catches
-       signoff/faults/sar_threshold_2048.patch: its trials go (−6, 2049),
-       then (−7, 2047), and it ends at c = −7 (12 failed checks).
+       With the half count (R23) the +3.3 mV case's trial at c = −6 counts
+       2049 ones with q_next = 1 and clears the bit, ending at c = −7; the
+       reference SAR without q_next ends at c = −6 (tests/test_model.py).
+       cal_logic's +3.3 mV case catches
+       signoff/faults/sar_half_count_dropped.patch (9 failed checks).
    * - R17
      - The plan's trim row had 41 pfets, the netlist 40.
      - low
@@ -238,6 +242,101 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - mod_quiet's deck at tt (16 clocks, extracted core): vo − vcm late in
        phase 1 of the first clock after reset read +113.5 mV before, +1.1 mV
        after. sw_ron at tt: 0 decode errors of 664, worst R_on 1.72 kΩ.
+   * - R18
+     - The SAR's threshold of 2049 does not centre the bracket: from an
+       emptied integrator the count rounds, so clearing above 2049 decides
+       at +0.44 mV; every one of ss_cold's 40 samples ended positive
+       (+0.007 to +0.495 mV).
+     - high
+     - The half count of R23.
+     - See R23. cal_mc's residual_signed_mv, range of 40 (whole sign-off,
+       model on transistor-measured samples, extracted core): @RESRANGE@.
+   * - R19
+     - cal_mc reads its step pairs in the first clocks after reset, before
+       the bias line and the trim reference settle: at ss_cold the
+       normal-mode error reads 0.02 to 0.10 mV high and mode_diff −0.04 to
+       −0.09 mV where the settled loop reads about +0.01 mV.
+     - medium
+     - Two settling clocks before the measured pairs, the transient tight
+       from the start (a loose reset and settling span moved ff_hot's
+       first pair by 0.05 to 0.06 mV on mismatch samples: design notes).
+     - ``make cal-mc-setting`` (doc/results/cal_mc_setting.txt, extracted
+       core): the chosen setting and clocks against 0.1 ns, reltol 1e-4 and
+       20 settling clocks of the same sample, at all four corners, nominal
+       and on mismatch samples 1 and 2: worst difference 0.026 mV (the +15
+       step, ff_hot), 0.014 mV or less on every other figure (≤ 0.03 mV).
+       The reference's pairs settle from clock 3 (ss_cold: +0.013 mV in
+       clock 1, −0.039 to −0.040 mV from clock 3 to 21). mode_diff in the
+       whole sign-off: @MODERANGE@. cal_mc's cost: @CALCOST@.
+   * - R21
+     - model_match cannot see an error that matters (9.4 mV a count); the
+       model's mean effective input read 0.20 mV off the transistors' at
+       ff_hot (normal) and 0.24 mV (calibration).
+     - medium
+     - Rows of the project's own, veff_error and cal_veff_error, within
+       ±0.1 mV, from a settled window (R25).
+     - model bench in the whole sign-off (extracted core): veff_error
+       @VEFF@; cal_veff_error @CALVEFF@: met.
+   * - R22
+     - No check sees the drawn core's placement: a pair row drawn AABBBBAA
+       like the other, or a trim bit on one side, passes DRC, LVS and
+       every row.
+     - medium
+     - A placement test that reads the GDS (R26).
+     - See R26.
+   * - R23
+     - A plain threshold of 2048 decides at +0.15 mV and leaves 0.45 mV at
+       85 C's 0.6 mV steps.
+     - high
+     - Clear the bit when 2·ones + q_next > 4098 (q_next: one more
+       decision, the sign of the final state); 4100 clocks a step.
+     - rtl/inuso_cal.sv, model/loop.py and cal_mc take the half count.
+       Ideal loop (model, 325 offsets from −7 to +7 mV): −0.20 to +0.29 mV
+       at 0.5 mV steps, −0.31 to +0.29 mV at 0.6 mV. cal_logic: 26 cases,
+       0 failures, the known answers from the model (±3 mV: c = +6, −6;
+       +3.3 mV: c = −7 through a trial at c = −6 of 2049 ones with
+       q_next = 1; 0 mV: c = 0; saturation at −16 and +15); cal_clocks
+       20,503 (≤ 25,000). signoff/faults/sar_half_count_dropped.patch
+       (clear when ones > 2049) keeps the bit in that trial and ends at c = −6: caught (9 failed
+       checks).
+   * - R24
+     - mode_diff cannot see a twin imbalance of the vcm and sum switches:
+       its charge is the same in both modes (0.5 fC is 2 mV of offset).
+     - medium
+     - A row of the project's own on cal_mc's normal-mode charge term,
+       within ±0.5 mV; identical local gates for both twins' bootstrap
+       inputs.
+     - charge_normal (whole sign-off, switch network from its netlist):
+       @CHARGE@: met. The identical gates are not built (signoff/pending).
+   * - R25
+     - The effective-input rows cannot be met at the 128-clock run's
+       setting, which moves V_eff by about 0.15 mV.
+     - medium
+     - Each mode's effective input from a short settled window at a tight
+       setting; the 128-clock run keeps the count.
+     - Eight clocks after the counted ones at reltol 3e-4, chgtol 1e-15;
+       ``make model-window-setting`` (doc/results/model_window_setting.txt):
+       within 0.016 mV (normal) and 0.024 mV (calibration) of 0.1 ns and
+       reltol 1e-4 throughout at ff_hot, 0.008 and 0.006 mV at ss_cold.
+       The model bench's cost: @MODELCOST@.
+   * - R26
+     - A centroid-only placement test passes the pair's bottom row drawn
+       AABBBBAA like its top (both centroids coincide).
+     - medium
+     - Check each row's order against its pattern and each device's
+       fingers beside the end dummies as well as the centroids; bit 0
+       with the fixed unit.
+     - layout/check_placement.py (``make placement``, in ``make test``
+       through tests/test_placement.py): the drawn core passes; a copy
+       with the bottom row AABBBBAA fails on the order and on the end
+       fingers (A 4, B 0), and a copy with bit 1 and bit 2 swapped to one
+       side fails on the trim bits; a missing or garbled GDS fails.
+   * - R28
+     - The 30-minute CI has no budget behind it: 375 CPU-min on the slower
+       machine is 47 min on 8 cores.
+     - medium
+     - A table of CPU time by bench and a no-growth budget.
+     - CI prints each bench's time (.ci/run): @CITIME@
 
 Calibration mode against normal mode
 ------------------------------------

@@ -51,7 +51,7 @@ XAP ra ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.5
 * clk edge and again when the ramp snapped to ground, a few ns before p2
 * fell; the amplifier's tail and stage-2 sinks followed, vo moved by up to
 * 2.3 mV late in phase 2 and int_step's settle read 93.7 ns at tt.
-XAC na vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAC na vbnl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * steering: into the ramp while sta = ck AND NOT yab (clk high and the
 * detector not yet tripped), else dumped to vdd (dta = NOT sta); na then
 * sits near vdd - V_T and never reaches ground, so the source stays in
@@ -82,9 +82,25 @@ XCA ra vss sky130_fd_pr__cap_mim_m3_1 w=9.0 l=9.0
 XADN ya ra vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XADP ya ra vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=1 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
 
+* ---- the sources' own copy of vbn, vbnl: when a ramp snaps to ground its
+* source's drain jumps by about 0.5 V as it is steered to vdd, and its C_gd
+* put 0.4 fC on the shared vbn line (+0.17 mV, 4 ns before p2 fell at
+* ff_hot); the amplifier's sinks followed and vo dipped 0.33 mV, outside
+* int_step's 0.1 % band. The kick now lands on vbnl and reaches vbn through
+* a triode nfet (gate at vdd; L = 8 for some 200 kOhm at ff_hot and MOhms at
+* ss_cold, where L = 20 left the operating point unsolved) with 500 fF here
+* (four MIM units): tau near 100 ns at ff_hot against the 9 ns in which the
+* bias line recovers. No DC current flows, so vbnl equals vbn in steady
+* state.
+XRF vbn vdd vbnl vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCL1 vbnl vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCL2 vbnl vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCL3 vbnl vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCL4 vbnl vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+
 * ---- ramp B: the same, discharging while clk is low (ckb high)
 XBP rb ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBC nb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBC nb vbnl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBS rb stb nb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBD vdd dtb nb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBNA stb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -182,6 +198,7 @@ CWCK ck vss 3f
 CWRA ra vss 3f
 CWRB rb vss 3f
 CWNA na vss 1f
+CWVBNL vbnl vss 2f
 CWNB nb vss 1f
 CWFA fa vss 1f
 CWFB fb vss 1f

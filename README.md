@@ -11,7 +11,8 @@ with the two halves swapped for half of the clocks so that their mismatch
 cancels.
 
 This state: the six analog blocks are transistor netlists; the amplifier
-with its trim DAC (inuso_core) is drawn (layout/inuso_core.py) and simulated
+with its trim DAC (inuso_core) is drawn (layout/inuso_core.py), its matched
+placement checked from the GDS (layout/check_placement.py), and simulated
 as extracted from its layout in every row that holds it. Mismatch is closed
 by cal_mc (40 samples at each corner) on the loop equation of model/loop.py,
 and the model bench compares that model with the transistors at every
@@ -102,7 +103,7 @@ there is 48.4 dB against 50, an open item in signoff/pending.
 
 *inuso_core as drawn by layout/inuso_core.py (6387 µm²): one n-well on top
 holds the trim inverters' pfets, the DAC's row of 40 long pfets, the
-interdigitated mirror and M6; below it, in one p+ ring, the nfets: the trim's
+cross-quad mirror (two rows, as the pair) and M6; below it, in one p+ ring, the nfets: the trim's
 switches, the reference stack, the cross-quad input pair (centre) with the
 tail beside it, and M7; C_c's 8 MIM units on the right.*
 
@@ -112,8 +113,8 @@ tail beside it, and M7; C_c's 8 MIM units on the right.*
 128 clocks at 0.45 V of 1.2 V); below, the clocks and phases around one
 decision.* Drawn by `make plot` (scripts/plot_mod_quiet.py).
 
-doc/design_review.rst holds the design review's cases (R1 to R17, S1 to S3)
-with the run behind each; doc/results/ the printouts of the review benches,
+doc/design_review.rst holds the design review's cases (R1 to R28, S1 to S3;
+R20 and R27 not built yet) with the run behind each; doc/results/ the printouts of the review benches,
 the crossings and the ripple's phase sweep.
 
 ## Using it
@@ -132,13 +133,14 @@ OPEN means that what failed is listed in signoff/pending.
     make count                        # the main job: mod_quiet at tt, prints ones and idd_ua
     make test                         # the project's own tests (measurements, model, netlist rules)
     make gds                          # the drawn core: build/gds/inuso_core.gds and its PNG
+    make placement                    # the drawn core's matched placement, read from its GDS
     make sim BENCH=int_step CORNER=ss_hot   # one bench at one corner
     make model CORNER=ss_hot          # the model against the transistors at one corner
     make cal-logic cal-reset cal-flow # the calibration logic's benches and its flow
     make trim-gap-check               # the own check of the trim DAC's planted fault
     make signoff                      # the whole sign-off of the modulator
     make review review-corners review-ron   # the design-review benches, into doc/results/
-    make crossings ripple-sweep cal-steps cal-mc-setting   # longer runs, into doc/results/
+    make crossings ripple-sweep cal-steps cal-mc-setting model-window-setting   # longer runs, into doc/results/
     make count-curve datasheet-plots model-plots   # the datasheet's runs and plots
     make plot                         # doc/plots/mod_quiet_tt.png
 

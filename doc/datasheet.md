@@ -166,6 +166,20 @@ integrates the white part over the amplifier's unity-feedback bandwidth.
 The reference SAR that cal_mc and the logic bench use runs on the same
 equation.
 
+The model bench judges the model twice against two transistor runs of
+inuso_mod (extracted core) at each corner, normal mode at V_in = 0.45 V and
+calibration mode with swap raised after 64 counted decisions. The count of
+the 128 counted clocks (row model_match) comes from the run's first part,
+at mod_quiet's 2 ns step and default tolerances. The mean effective input,
+V_REF·ones/n plus the integrator's drift over the window divided by k·n, is
+read over an 8-clock window after the counted clocks, where the run goes on
+at reltol 3e-4 and chgtol 1e-15 and, in calibration mode, swap falls after
+four clocks; the model runs the same schedule without noise (rows
+veff_error and cal_veff_error, ±0.1 mV). The window's setting agrees with
+0.1 ns and reltol 1e-4 throughout within 0.016 mV (normal) and 0.024 mV
+(calibration) at ff_hot and 0.008 and 0.006 mV at ss_cold (make
+model-window-setting, doc/results/model_window_setting.txt).
+
 ## Results
 
 From the whole `signoff run signoff/inuso.toml` recorded in
@@ -269,7 +283,7 @@ shaped quantisation noise rises above 1 kHz, and the noise is an estimate.
 ![inuso_core layout](plots/inuso_core_layout.png)
 
 *inuso_core as drawn by layout/inuso_core.py (6387 µm²).* It holds the
-cross-quad input pair, the interdigitated mirror, the trim DAC's row of 40
+cross-quad input pair, the cross-quad mirror (two rows, as the pair), the trim DAC's row of 40
 pfets and C_c's 8 MIM units.
 
 ![inuso_cal layout](plots/inuso_cal_layout.png)

@@ -52,6 +52,20 @@ last 33 ns of phase 2 and settle is 23.0 ns at tt; at ff_hot settle is 20.1 ns
 the clock generator draws 15.9 µA instead of 8.6 µA (clk_timing, tt), the
 whole modulator 199.0 µA (mod_quiet, tt).
 
+**The bias kick again, after the core's headroom change** (inuso_clkgen,
+inuso_core; int_step, ff_hot, extracted core). With the mirror at 80/1.2
+and M6 at 100/0.5, int_step read 91.85 ns at ff_hot against 80 (27.8 to
+34.4 ns at the other corners): the step had settled by 30 ns, but 4 ns
+before p2 fell vo dipped 0.33 mV and came back. A run with the supply's
+1 Ω made 1 mΩ dipped the same; vbn stepped by +0.17 mV there. When a ramp
+snaps to ground its steered source's drain jumps by about 0.5 V towards
+vdd, and the source's C_gd puts some 0.4 fC on vbn. Fix: the two ramp
+sources take their gates from a local vbnl, joined to vbn by a triode nfet
+(W/L 0.42/8, gate at vdd) with four MIM units on vbnl; L = 20 left the
+operating point unsolved at ss_cold and ss_hot. int_step: 27.8 ns tt,
+32.8 ss_cold, 34.5 ss_hot, 28.3 ff_hot; clk_timing unchanged at every
+corner (D 57.0, 74.0, 64.0, 49.2 ns).
+
 **Reset switch open at power-up** (inuso_sw; int_step, ss_cold). The
 reset switch was held closed for the whole of reset, so its boost capacitor
 was charged only by an earlier off period. At power-up with rst_n low there
