@@ -209,8 +209,8 @@ model: setup gds
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 
 # The own check of the trim DAC's fault: cal_mc at tt on the schematic, seed 5
-# (samples 50001 and 50002; the first sits at +0.48 mV with bit 3 on four
-# units, in the gap that this opens). signoff sim exits non-zero and prints
+# (samples 50001 and 50002; with bit 3 on four units the second sits at
+# +1.09 mV, in the gap that this opens). signoff sim exits non-zero and prints
 # "row residual, missed" when a residual exceeds 1.2 mV.
 trim-gap-check: setup
 	signoff sim $(CONFIG) cal_mc --corner tt --samples 2 --seed 5 --schematic -j 2 --out build/trim-gap

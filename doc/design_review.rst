@@ -175,9 +175,11 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - signoff/faults/trim_bit3_four_units.patch leaves four of bit 3's
        units out of spice/inuso_trim.spice, a gap of about 2.7 mV next to
        code 0. Its own check (``make trim-gap-check``: cal_mc at tt on the
-       schematic, seed 5, two samples) reads a residual of 2.149 mV on
-       sample 50001 (offset +0.481 mV, code −1) and misses the row; the
-       clean copy reads 0.071 and 0.123 mV.
+       schematic, seed 5, two samples) reads a residual of 1.497 mV on
+       sample 50002 (offset +1.089 mV, code −1) and misses the row; the
+       clean copy reads 0.012 and 0.014 mV (cal_mc's bench lists
+       residual_mv as printed, since figures that far below 1.2 mV looked
+       to signoff like a missing prefix).
    * - R15
      - A sample calibrated to a negative normal-mode error fails a lone
        max.
@@ -250,7 +252,9 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - high
      - The half count of R23.
      - See R23. cal_mc's residual_signed_mv, range of 40 (whole sign-off,
-       model on transistor-measured samples, extracted core): @RESRANGE@.
+       model on transistor-measured samples, extracted core): −0.258 to +0.244 mV tt, −0.191 to +0.277 ss_cold, −0.341 to
+       +0.245 ss_hot, −0.352 to +0.249 ff_hot; worst |residual| 0.352 mV
+       (≤ 1.2 mV), mean −0.04 to +0.05 mV at each corner.
    * - R19
      - cal_mc reads its step pairs in the first clocks after reset, before
        the bias line and the trim reference settle: at ss_cold the
@@ -267,7 +271,8 @@ budget fails with margin left elsewhere, low where only a figure moves.
        step, ff_hot), 0.014 mV or less on every other figure (≤ 0.03 mV).
        The reference's pairs settle from clock 3 (ss_cold: +0.013 mV in
        clock 1, −0.039 to −0.040 mV from clock 3 to 21). mode_diff in the
-       whole sign-off: @MODERANGE@. cal_mc's cost: @CALCOST@.
+       whole sign-off: +0.012 to +0.035 mV tt, −0.003 to +0.015 ss_cold, +0.025 to
+       +0.042 ss_hot, +0.029 to +0.063 ff_hot (within ±0.1 mV). cal_mc's cost: @CALCOST@.
    * - R21
      - model_match cannot see an error that matters (9.4 mV a count); the
        model's mean effective input read 0.20 mV off the transistors' at
@@ -276,7 +281,8 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - Rows of the project's own, veff_error and cal_veff_error, within
        ±0.1 mV, from a settled window (R25).
      - model bench in the whole sign-off (extracted core): veff_error
-       @VEFF@; cal_veff_error @CALVEFF@: met.
+       +0.007 mV tt, −0.000 ss_cold, −0.004 ss_hot, +0.005 ff_hot; cal_veff_error +0.003 mV tt, +0.033 ss_cold, +0.002 ss_hot, +0.003 ff_hot (within
+       ±0.1 mV); model_match 0 at every corner: met.
    * - R22
      - No check sees the drawn core's placement: a pair row drawn AABBBBAA
        like the other, or a trim bit on one side, passes DRC, LVS and
@@ -307,7 +313,8 @@ budget fails with margin left elsewhere, low where only a figure moves.
        within ±0.5 mV; identical local gates for both twins' bootstrap
        inputs.
      - charge_normal (whole sign-off, switch network from its netlist):
-       @CHARGE@: met. The identical gates are not built (signoff/pending).
+       +0.022 to +0.197 mV tt, −0.024 to +0.110 ss_cold, −0.032 to
+       +0.108 ss_hot, +0.101 to +0.307 ff_hot (within ±0.5 mV): met. The identical gates are not built (signoff/pending).
    * - R25
      - The effective-input rows cannot be met at the 128-clock run's
        setting, which moves V_eff by about 0.15 mV.

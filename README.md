@@ -61,43 +61,53 @@ fixed-seed samples at each corner.
 |---|---|---|---|---|---|---|
 | count_typ: ones in 128 clocks, V_in = 0.45 V, trim 0, quiet supply | 48 ± 2 at tt | 48 | – | – | – | mod_quiet |
 | count: the same with a 50 mV square on VDD, edges on the clk edges | 48 ± 2 | 48 | 48 | 48 | 48 | mod_ripple |
-| idd: supply current | ≤ 500 µA at tt | 195.6 µA | – | – | – | mod_quiet |
-| gain: amplifier DC gain | ≥ 62 dB | 79.5 | 74.9 | 76.5 | 80.3 | amp_gain |
-| pm: phase margin, phase-2 load | ≥ 55° | 72.4 | 66.4 | 83.9 | 83.6 | amp_loop |
-| psrr: from VDD, worst of DC to 1 kHz | ≥ 50 dB | 95.1 | 63.0 | 87.3 | 95.5 | amp_psrr |
-| settle: 0.3 V step to 0.1 %, worst of both directions | ≤ 80 ns | 25.9 | 29.2 | 32.7 | 28.4 | int_step |
-| residual: offset after calibration, worst of 40 | ≤ 1.2 mV | 0.407 | 0.495 | 0.409 | 0.379 | cal_mc |
-| offset_before (stretch, printed): worst \|offset\| of 40 | – | 2.71 | 2.90 | 2.77 | 2.52 | cal_mc |
-| trim_sign (own row): integrator's trim step, +15 against 0, least of 40 | ≥ +0.25 mV per code | +0.540 | +0.475 | +0.595 | +0.595 | cal_mc |
-| mode_diff (own row): calibration less normal mode, range of 40 | within ±0.1 mV | +0.011 to +0.080 | −0.089 to −0.037 | +0.009 to +0.036 | +0.016 to +0.073 | cal_mc |
+| idd: supply current | ≤ 500 µA at tt | 195.9 µA | – | – | – | mod_quiet |
+| gain: amplifier DC gain | ≥ 62 dB | 80.7 | 77.5 | 78.2 | 81.2 | amp_gain |
+| pm: phase margin, phase-2 load | ≥ 55° | 73.7 | 66.7 | 87.0 | 87.9 | amp_loop |
+| psrr: from VDD, worst of DC to 1 kHz | ≥ 50 dB | 93.1 | 68.5 | 93.1 | 96.9 | amp_psrr |
+| settle: 0.3 V step to 0.1 %, worst of both directions | ≤ 80 ns | 27.8 | 32.8 | 34.5 | 28.3 | int_step |
+| residual: offset after calibration, worst of 40 | ≤ 1.2 mV | 0.258 | 0.277 | 0.341 | 0.352 | cal_mc |
+| residual, signed: range of 40 | – | −0.258 to +0.244 | −0.191 to +0.277 | −0.341 to +0.245 | −0.352 to +0.249 | cal_mc |
+| offset_before (stretch, printed): worst \|offset\| of 40 | – | 2.53 | 2.47 | 2.46 | 2.74 | cal_mc |
+| trim_sign (own row): integrator's trim step, +15 against 0, least of 40 | ≥ +0.25 mV per code | +0.540 | +0.476 | +0.594 | +0.595 | cal_mc |
+| mode_diff (own row): calibration less normal mode, range of 40 | within ±0.1 mV | +0.012 to +0.035 | −0.003 to +0.015 | +0.025 to +0.042 | +0.029 to +0.063 | cal_mc |
+| charge_normal (own row): normal-mode charge term, range of 40 | within ±0.5 mV | +0.022 to +0.197 | −0.024 to +0.110 | −0.032 to +0.108 | +0.101 to +0.307 | cal_mc |
 | model_match: model count against the transistor count, 128 clocks at 0.45 V | ≤ 1 | 0 | 0 | 0 | 0 | model |
-| sndr (stretch): the linear model's SNR at −6 dBFS in an ideal 1 kHz band (no decimation filter), its 1/f part unbounded below; noise an estimate | ≥ 78 dB | 84.9 | 86.3 | 84.4 | 83.4 | model |
-| cal_clocks: rst_n's release to done, worst case of the logic bench | ≤ 25,000 | 20,498 (no corner) | | | | cal_logic |
-| cal_bench: failed checks of the logic bench around the model | 0 | 0 of 25 cases (no corner) | | | | cal_logic |
+| veff_error (own row): model less transistors, mean effective input over an 8-clock settled window, normal mode | within ±0.1 mV | +0.007 | −0.000 | −0.004 | +0.005 | model |
+| cal_veff_error (own row): the same in calibration mode | within ±0.1 mV | +0.003 | +0.033 | +0.002 | +0.003 | model |
+| sndr (stretch): the linear model's SNR at −6 dBFS in an ideal 1 kHz band (no decimation filter), its 1/f part unbounded below; noise an estimate | ≥ 78 dB | 84.5 | 86.3 | 84.3 | 83.3 | model |
+| cal_clocks: rst_n's release to done, worst case of the logic bench | ≤ 25,000 | 20,503 (no corner) | | | | cal_logic |
+| cal_bench: failed checks of the logic bench around the model | 0 | 0 of 26 cases (no corner) | | | | cal_logic |
 | cal_reset: unknown output bits after reset, RTL and synthesised netlist | 0 | 0 (no corner) | | | | cal_reset |
-| setup_slack, hold_slack: routed logic, 5 % derate (ns) | ≥ 0 | 12.081 setup (slow), 0.157 hold (fast) | | | | cal_flow |
+| setup_slack, hold_slack: routed logic, 5 % derate (ns) | ≥ 0 | 15.845 setup (slow), 0.116 hold (fast) | | | | cal_flow |
 | route_drc: routing DRC and antenna violations | 0 | 0 | | | | cal_flow |
 
-cal_mc's found codes span −3 to +7 (ss_cold) and none saturates; the
-residual is a model figure on each sample's transistor-measured trim table,
-capacitors and normal- and calibration-mode steps. The model bench also
-counts 64 ones on the transistors and on the model in calibration mode at
-every corner, and the two mean effective inputs differ by −0.003 to
-+0.20 mV in normal mode and +0.015 to +0.24 mV in calibration mode (ff_hot
-the largest). The logic's figures come from its own benches (no transistor
-corner; the slack at ss_n40C_1v60 and ff_n40C_1v95 of sky130_fd_sc_hd).
-signoff/inuso.toml's two faults are caught: the SAR clearing a bit above
-2048 by cal_logic's +3.3 mV case (12 failed checks), and trim bit 3 on four
-units by `make trim-gap-check` (cal_mc at tt, seed 5, misses the residual
-row). The drawn core
+cal_mc's found codes span −5 to +5 and none saturates; the residual is a
+model figure on each sample's transistor-measured trim table, capacitors and
+normal- and calibration-mode steps, read after two settling clocks at a
+setting held within 0.03 mV of a long accurate run of the same sample at
+every corner (doc/results/cal_mc_setting.txt). The half count centres the
+residual: its mean is −0.04 to +0.05 mV at each corner. The trim step on
+the loop (trim_sign's figure) reaches 0.608 mV at ss_hot and 0.611 mV at
+ff_hot, above the 0.6 mV at 85 C that the architecture's Blocks table gives
+the trim DAC (signoff/pending); the residual budget carries 0.61. In
+calibration mode the model bench counts 64 ones on the transistors and on
+the model at every corner. The logic's figures come from its own benches
+(no transistor corner; the slack at ss_n40C_1v60 and ff_n40C_1v95 of
+sky130_fd_sc_hd). signoff/inuso.toml's two faults are caught: the SAR with
+its half count dropped by cal_logic's +3.3 mV case (9 failed checks), and
+trim bit 3 on four units by `make trim-gap-check` (cal_mc at tt, seed 5,
+misses the residual row). The drawn core
 (`signoff run signoff/inuso_core.toml`, kind analog): DRC clean in the kit's
-KLayout deck and in Magic, LVS matched (85 devices, 11 ports), 6387 µm²,
-gain 79.54 dB (tt), 74.89 (ss_cold), 80.34 (ff_hot) on its extraction, and
-its two planted faults caught (the mirror's diode on x1 by the gain row, a
-finger of the input pair on the other device by LVS). At the crossing sf,
-−40 C, 1.62 V (signoff/inuso_cross.toml) the comparator makes no wrong
-decision and the modulator counts 112 at V_in = 1.05 V; the amplifier's PSRR
-there is 48.4 dB against 50, an open item in signoff/pending.
+KLayout deck and in Magic, LVS matched uniquely (59 devices and 34 nets as netgen
+combines them), 6387 µm², gain 80.72 dB (tt), 77.46
+(ss_cold), 81.23 (ff_hot) on its extraction, and its two planted faults
+caught (the mirror's diode on x1 by the gain row, a finger of the input pair
+on the other device by LVS); its placement test (layout/check_placement.py)
+passes and catches its planted slips. At the crossing sf, −40 C, 1.62 V
+(signoff/inuso_cross.toml) the comparator makes no wrong decision, the
+modulator counts 112 at V_in = 1.05 V and the amplifier's PSRR is 57.2 dB
+(≥ 50).
 
 ![inuso_core layout](doc/plots/inuso_core_layout.png)
 

@@ -265,6 +265,15 @@ chgtol 1e-15 from the start; then 0.007 and 0.001 mV, the +15 step within
 0.027 mV, at 30 CPU-s a run alone against 22 (scratch runs on the two
 samples' decks, not committed; the recorded check is make cal-mc-setting).
 
+**The trim-gap check's clean copy read as unprinted** (cal_mc, tt,
+schematic, seed 5). Once the settled pairs centred calibration, the clean
+copy's two samples read residuals of 0.012 and 0.014 mV, and signoff took
+figures that far below the 1.2 mV limit for ones printed without their
+prefix: "not measured", so the planted fault's own check failed on the clean
+copy. Fix: cal_mc's [[bench]] lists residual_mv as printed in mV
+(as_printed). With the fault planted the same check reads 1.497 mV on
+sample 50002 and misses the row.
+
 **{param} in .control** (several decks). ngspice does not substitute
 `{...}` expressions inside .control; the values are taken through
 `.meas`/`.param` lines instead.
