@@ -71,11 +71,16 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - high
      - Clear a bit above 2049 (since replaced by the half count, R23),
        budget the 85 C step, trim DNL ≤ 0.1 step, gain ≥ 66 dB.
-     - trim_table (extracted core): step 0.484 to 0.589 mV (0.589 ss_hot,
-       0.587 ff_hot; 0.5997 at fs, 85 C, 1.62 V in the crossings), worst
-       DNL 0.0088 step; gain ≥ 74.9 dB (amp_gain, every corner). cal_mc,
-       worst of 40: residual 0.407 mV tt, 0.495 ss_cold, 0.409 ss_hot,
-       0.379 ff_hot (≤ 1.2 mV): met.
+     - trim_table (extracted core, DC): step 0.484 to 0.588 mV (0.588
+       ss_hot, 0.587 ff_hot; 0.599 at fs, 85 C, 1.62 V in the
+       crossings), worst DNL 0.011 step. The 85 C step judged on the loop
+       (cal_mc's trim_sign figure, +15 against 0 on the transistor
+       integrator): 0.594 to 0.608 mV at ss_hot and 0.595 to 0.611 mV at
+       ff_hot over 40 samples, above the Blocks table's 0.6 mV by up to 2 %
+       (signoff/pending), inside the residual budget's s_max of 0.61 mV
+       only at its edge. Gain ≥ 77.5 dB (amp_gain, every corner). cal_mc,
+       worst of 40: residual 0.258 mV tt, 0.277 ss_cold, 0.341 ss_hot,
+       0.352 ff_hot (≤ 1.2 mV): met.
    * - R5
      - Calibration mode never runs on transistors; a swapped decode or a
        mode-dependent charge would pass every row.
@@ -83,9 +88,9 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - cal_mc measures each sample's calibration-mode steps with swap 0
        and 1 on transistors, and the model uses them.
      - cal_mc runs each sample's calibration-mode pair with swap 0 and 1 on
-       the transistor loop (extracted core): halves_mv within ±0.55 mV over
+       the transistor loop (extracted core): halves_mv −0.59 to +0.45 mV over
        the 160 samples, the C_sa against C_sb mismatch that the swap
-       cancels; mode_diff −0.089 to +0.080 mV. sw_ron's decode checks that
+       cancels; mode_diff −0.003 to +0.063 mV. sw_ron's decode checks that
        the half that swap names takes vref (0 errors). The model bench runs
        128 counted clocks in calibration mode with swap raised after 64, on
        the transistors (extracted core) and on the model: 64 ones on both
@@ -96,52 +101,54 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - high
      - Slew ≥ 40 V/µs and β·UGB ≥ 25 MHz at ss_hot (tail 50 µA, stage 2
        100 µA).
-     - int_step (extracted core): worst 32.7 ns (ss_hot); 25.9 tt, 29.2
-       ss_cold, 28.4 ff_hot; 35.7 ns at sf, −40 C, 1.62 V in the crossings;
-       ≤ 80 ns everywhere.
+     - int_step (extracted core): worst 34.5 ns (ss_hot); 27.8 tt, 32.8
+       ss_cold, 28.3 ff_hot (91.85 ns at ff_hot before the clock
+       generator's ramp sources took a filtered vbn: design notes);
+       38.4 ns (42.5 ns at fs, 85 C, the worst crossing) at sf, −40 C, 1.62 V in the crossings; ≤ 80 ns
+       everywhere.
    * - R7
      - The trim reaches +5.85 mV at −40 C while the worst of 40 samples
        needs about 6 mV.
      - high
      - σ(V_os) ≤ 1.0 mV (pair 48 µm², mirror 58 µm²), reach ±6.5 mV at
        −40 C.
-     - trim_table at ss_cold (extracted core): reach −7.77 to +7.26 mV;
-       −7.68 to +7.19 at sf, −40 C (crossings); ≥ ±6.5 mV. cal_mc: worst
-       offset before calibration 2.90 mV (ss_cold), found codes −3 to +7,
-       none saturated.
+     - trim_table at ss_cold (extracted core): reach −7.76 to +7.24 mV;
+       −7.64 to +7.15 at sf, −40 C (crossings); ≥ ±6.5 mV. cal_mc: worst
+       offset before calibration 2.74 mV (ff_hot), σ 0.92 mV at each corner
+       over the 40 samples (loop offset at code 0, capacitor halves
+       included), found codes −5 to +5, none saturated.
    * - R8
      - The output flip-flop could sample a latch that is resetting; q
        sticks and the count reads 0 or 128.
      - high
      - An SR stage holds the decision until the next strobe.
      - comp_margin: 0 resolve and 0 decision errors at the four corners
-       and the eight crossings; margin ≥ 89.96 ns, q settles ≥ 4.90 ns
+       and the eight crossings; margin ≥ 90.13 ns, q settles ≥ 4.90 ns
        before p2d rises (≥ 2 ns). Kept at sf, −40 C, 1.62 V as the
        project's row comp_decisions (signoff/inuso_cross.toml).
    * - R9
      - The reset loop (β = 1, C_s on sum) has 20 to 30° of phase margin.
      - medium
      - The sum switch stays open in reset; amp_loop prints pm_reset_deg.
-     - amp_loop (extracted core): pm_reset 65.2° tt, 55.9 ss_cold, 78.7
-       ss_hot, 78.5 ff_hot; 48.6° at sf, −40 C in the crossings (≥ 45°).
+     - amp_loop (extracted core): pm_reset 68.1° tt, 57.6 ss_cold, 82.9
+       ss_hot, 83.7 ff_hot; 50.5° at sf, −40 C in the crossings
+       (≥ 45°).
    * - R10
      - A poly R_z is outside the allowed devices and loses 10 to 20° at ss
        with low R and C.
      - medium
      - R_z is a triode nfet whose V_GS is V_SG of the stage-2 pfet.
-     - amp_loop (extracted core): pm 72.4° tt, 66.4 ss_cold, 83.9 ss_hot,
-       83.6 ff_hot; at the crossings ≥ 61.3° (sf, −40 C), 77.3° at ss,
-       85 C with low R and C, 90.7° at ff with high R and C (≥ 55°).
+     - amp_loop (extracted core): pm 73.7° tt, 66.7 ss_cold, 87.0 ss_hot,
+       87.9 ff_hot; at the crossings ≥ 61.1° (sf, −40 C), 80.0° at ss, 85 C with low R and
+       C, 95.5° at ff with high R and C (≥ 55°).
    * - R11
      - The model's agreement row is coarse: one count is 9.4 mV of input.
      - medium
      - The model bench also prints veff_error_mv.
      - model bench in the whole sign-off (extracted core): count_error 0
-       at every corner in both modes; veff_error_mv +0.060 tt, +0.081
-       ss_cold, −0.003 ss_hot, +0.201 ff_hot in normal mode, +0.040,
-       +0.020, +0.015, +0.239 in calibration mode. The transistor runs use
-       the default reltol of 1e-3, which moved cal_mc's normal-mode figure
-       by −0.18 mV (design notes); ff_hot's 0.2 mV is not analysed further.
+       at every corner in both modes. The effective-input errors of the
+       128-clock runs, at the count's looser setting, read up to 0.20 and
+       0.24 mV at ff_hot; they became rows on a settled window (R21, R25).
    * - R12
      - A dummy or a slower edge on one right-plate switch alone leaves
        about 1 fC on the island every clock (4 mV at the input).
@@ -159,14 +166,12 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - A cheaper setting only where it agrees within 0.03 mV at all four
        corners; at most 60 CPU-s a run; cal_steps leaves CI.
      - The chosen setting (tmax 5 ns, trap, reltol 3e-4 and chgtol 1e-15
-       from the first read, 1e-3 and 1e-14 in the reset clock) agrees with
-       0.1 ns, reltol 1e-4 within 0.014 mV at all four corners (``make
-       cal-mc-setting``, nominal models, doc/results/cal_mc_setting.txt).
-       Seven clocks a run. CPU: the transient 45 CPU-s alone at tt (the
-       DC table 4 more), 83 to 91 CPU-s a run in the mean at each corner
-       in the whole signoff run, eight runs at once on the 8 threads: over
-       the 60 CPU-s aimed at under that load (design notes). cal_steps left
-       CI (``make cal-steps``).
+       throughout, two settling clocks, nine clocks a run since R19) agrees
+       with 0.1 ns, reltol 1e-4 and 20 settling clocks within 0.017 mV at
+       all four corners, nominal and on two mismatch samples (``make
+       cal-mc-setting``, doc/results/cal_mc_setting.txt). CPU: 31 to 38
+       CPU-s a run in the mean at each corner in the whole sign-off, eight
+       runs at once (≤ 60). cal_steps left CI (``make cal-steps``).
    * - R14
      - The model-moving fault on the residual row would rerun cal_mc 160
        times.
@@ -186,7 +191,7 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - low
      - residual_mv is a magnitude; residual_signed_mv is printed beside it.
      - residual_mv is a magnitude, residual_signed_mv is printed beside
-       it: −0.246 to +0.495 mV over the 160 samples; the residual row is
+       it: −0.352 to +0.277 mV over the 160 samples; the residual row is
        met on the magnitude.
    * - R16
      - The mirror-diode fault raises the phase margin, so amp_loop passes
@@ -205,8 +210,9 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - low
      - 8 diode units, 31 steered units and the fixed unit.
      - spice/inuso_trim.spice and the layout hold 40 units: 8 diode, 31
-       steered in binary groups, 1 fixed; each bit's units placed about the
-       row's centre. LVS matches 85 devices and 11 ports.
+       steered in binary groups, 1 fixed, and two end dummies whose drains
+       sit on vss; each bit's units placed about the row's centre (the
+       placement test, R26). LVS matches uniquely.
    * - S1
      - A reversed trim DAC would pass every locked row while calibration
        drove the offset to the end of the range.
@@ -214,11 +220,11 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - The transistor loop's step at code +15 against code 0 is measured in
        every mismatch sample and held to a row (trim_sign).
      - cal_mc, row trim_sign, least of 40 (+15 against 0, extracted core):
-       +0.540 mV per code tt, +0.475 ss_cold, +0.594 ss_hot, +0.595 ff_hot
+       +0.540 mV per code tt, +0.476 ss_cold, +0.594 ss_hot, +0.595 ff_hot
        (≥ +0.25): a positive code raises the count. cal_steps without
-       mismatch (``make cal-steps``, +15 against −16): +0.547 tt, +0.494
-       ss_cold, +0.601 ss_hot, +0.602 ff_hot, beside trim_table's +0.535,
-       +0.484, +0.589, +0.587.
+       mismatch (``make cal-steps``, +15 against −16): +0.547 tt, +0.493
+       ss_cold, +0.601 ss_hot, +0.602 ff_hot, beside
+       trim_table's +0.535, +0.484, +0.588, +0.587.
    * - S2
      - The limit is on the normal-mode offset, but calibration nulls the
        calibration-mode one; the modes read 0.27 to 0.37 mV apart.
@@ -227,9 +233,8 @@ budget fails with margin left elsewhere, low where only a figure moves.
        mode difference is fixed at its cause (see below).
      - cal_mc computes each sample's residual from its normal-mode step at
        the found code; row mode_diff (calibration less normal mode, each of
-       40 samples, within ±0.1 mV): −0.089 to +0.080 mV, met. cal_steps
-       without mismatch: +0.023 mV tt, +0.011 ss_cold, +0.036 ss_hot,
-       +0.043 ff_hot.
+       40 samples, within ±0.1 mV): −0.003 to +0.063 mV, met. cal_steps
+       without mismatch: +0.023 mV tt, +0.011 ss_cold, +0.034 ss_hot, +0.044 ff_hot.
 
    * - S3
      - The logic releases mod_rst_n on the rising clk edge, D before the
@@ -267,12 +272,13 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - ``make cal-mc-setting`` (doc/results/cal_mc_setting.txt, extracted
        core): the chosen setting and clocks against 0.1 ns, reltol 1e-4 and
        20 settling clocks of the same sample, at all four corners, nominal
-       and on mismatch samples 1 and 2: worst difference 0.026 mV (the +15
-       step, ff_hot), 0.014 mV or less on every other figure (≤ 0.03 mV).
-       The reference's pairs settle from clock 3 (ss_cold: +0.013 mV in
-       clock 1, −0.039 to −0.040 mV from clock 3 to 21). mode_diff in the
+       and on mismatch samples 1 and 2: worst difference 0.017 mV (the
+       halves, ff_hot, nominal) (≤ 0.03 mV). The reference's pairs settle
+       from clock 3 (ss_cold: +0.003 mV in clock 1, −0.045 to −0.046 mV
+       from clock 3 to 21). mode_diff in the
        whole sign-off: +0.012 to +0.035 mV tt, −0.003 to +0.015 ss_cold, +0.025 to
-       +0.042 ss_hot, +0.029 to +0.063 ff_hot (within ±0.1 mV). cal_mc's cost: @CALCOST@.
+       +0.042 ss_hot, +0.029 to +0.063 ff_hot (within ±0.1 mV). cal_mc's cost: 37.0 CPU-s a run against 27.2 before the settled pairs (tt, eight
+       runs at once, same machine): over the budget (signoff/pending).
    * - R21
      - model_match cannot see an error that matters (9.4 mV a count); the
        model's mean effective input read 0.20 mV off the transistors' at
@@ -323,9 +329,10 @@ budget fails with margin left elsewhere, low where only a figure moves.
        setting; the 128-clock run keeps the count.
      - Eight clocks after the counted ones at reltol 3e-4, chgtol 1e-15;
        ``make model-window-setting`` (doc/results/model_window_setting.txt):
-       within 0.016 mV (normal) and 0.024 mV (calibration) of 0.1 ns and
-       reltol 1e-4 throughout at ff_hot, 0.008 and 0.006 mV at ss_cold.
-       The model bench's cost: @MODELCOST@.
+       within 0.007 mV (normal) and 0.014 mV (calibration) of 0.1 ns and
+       reltol 1e-4 throughout at ff_hot, 0.004 and 0.005 mV at ss_cold.
+       The model bench's cost: 471 CPU-s at tt against 363 before the window
+       (same machine and load): over the budget (signoff/pending).
    * - R26
      - A centroid-only placement test passes the pair's bottom row drawn
        AABBBBAA like its top (both centroids coincide).
@@ -343,7 +350,12 @@ budget fails with margin left elsewhere, low where only a figure moves.
        machine is 47 min on 8 cores.
      - medium
      - A table of CPU time by bench and a no-growth budget.
-     - CI prints each bench's time (.ci/run): @CITIME@
+     - CI prints each bench's time (.ci/run): the clean clone's run at 39ad77b took
+       20.0 min on 8 threads and 149 CPU-min (cal_mc 91, model 27,
+       mod_ripple 16 min of one thread, int_step 6, mod_quiet 8, cal_flow
+       1.6); the longest single run 427 CPU-s (the model bench at tt). The no-growth
+       budget is not kept: cal_mc +36 % and the model bench +30 % against
+       474422a on the same machine (signoff/pending).
 
 Calibration mode against normal mode
 ------------------------------------
@@ -371,9 +383,9 @@ We split the difference with steady step pairs (the loop of cal_steps, tt,
   left plates see a stiff node in both modes; the twin switches are
   unchanged. rp's charge then differs by 0.007 fC. cal_steps (``make
   cal-steps``, 0.1 ns steps, reltol 1e-4, extracted core, no mismatch):
-  +0.023 mV tt, +0.011 ss_cold, +0.036 ss_hot, +0.043 ff_hot
-  (doc/results/cal_steps.corners.txt). cal_mc's row mode_diff: −0.089 to
-  +0.080 mV over 160 samples (ss_cold's samples read −0.089 to −0.037).
+  +0.023 mV tt, +0.011 ss_cold, +0.034 ss_hot, +0.044 ff_hot (doc/results/cal_steps.corners.txt). cal_mc's row mode_diff:
+  −0.003 to +0.063 mV over 160 samples (ss_cold's −0.003 to +0.015; −0.089
+  to −0.037 before cal_mc read settled pairs, R19).
 
 The split runs and the two attempts were scratch decks on cal_steps' loop at
 tt (steady pairs, 0.1 ns steps, reltol 1e-4, extracted core); they are not

@@ -157,15 +157,17 @@ OPEN means that what failed is listed in signoff/pending.
 CI (.ci/run) installs what it uses, runs `make test`, draws the core, runs
 `signoff run` on each configuration in signoff/ side by side (printing each
 bench's time) and prints signoff/pending. In a clean clone with an empty HOME
-(commit 1a6a089) it took 49.7 min on the 8 threads and 375 CPU-min, over the
-30 min aimed at: cal_mc's 160 runs took 206 CPU-min (77 CPU-s a run in the
-mean, eight at once), the model bench 77 CPU-min (1115 to 1248 CPU-s a
-corner, against the 8 CPU-min of the plan, see signoff/pending), the four
-mod_ripple runs 48 min of one thread, cal_flow 4 CPU-min and the two faults
-of signoff/inuso.toml 2 min. The figures of the table equal those of the run
-before it (commit c278c40, 51.5 min).
-signoff/inuso.toml and signoff/inuso_core.toml end in SIGNOFF PASS;
-signoff/inuso_cross.toml is OPEN on the PSRR at sf, −40 C, 1.62 V.
+(commit 39ad77b) it took 20.0 min on the 8 threads and 149 CPU-min of
+signoff runs: cal_mc's 160 runs 91 CPU-min (34 CPU-s a run in the mean,
+eight at once, at most 50), the model bench 27 CPU-min (at most 427 CPU-s a
+corner), the four mod_ripple runs 16 min of one thread, int_step 6 min,
+the two mod_quiet runs 8 min, cal_flow 1.6 CPU-min, comp_margin at the
+crossing 1.4 min and the faults under 1 min. Against commit 474422a on the
+same machine and load, cal_mc costs 36 % more a run and the model bench
+30 % more a corner, for the settled pairs and the settled window: the
+no-growth budget is not kept (signoff/pending).
+signoff/inuso.toml, signoff/inuso_core.toml and signoff/inuso_cross.toml
+end in SIGNOFF PASS.
 
 ## Layout of the sources
 

@@ -176,8 +176,8 @@ read over an 8-clock window after the counted clocks, where the run goes on
 at reltol 3e-4 and chgtol 1e-15 and, in calibration mode, swap falls after
 four clocks; the model runs the same schedule without noise (rows
 veff_error and cal_veff_error, ±0.1 mV). The window's setting agrees with
-0.1 ns and reltol 1e-4 throughout within 0.016 mV (normal) and 0.024 mV
-(calibration) at ff_hot and 0.008 and 0.006 mV at ss_cold (make
+0.1 ns and reltol 1e-4 throughout within 0.007 mV (normal) and 0.014 mV
+(calibration) at ff_hot and 0.004 and 0.005 mV at ss_cold (make
 model-window-setting, doc/results/model_window_setting.txt).
 
 ## Results
@@ -255,27 +255,27 @@ Notes on these figures:
 
 *trim_table at the four corners, extracted, run folder build/plots/trim_table.*
 The input-referred offset of the amplifier in unity feedback rises
-monotonically with the code, by 0.484 (ss_cold) to 0.589 mV (ss_hot) a code
-with a worst DNL of 0.0088 step. Its reach at −40 C is −7.77 to +7.26 mV.
+monotonically with the code, by 0.484 (ss_cold) to 0.588 mV (ss_hot) a code
+with a worst DNL of 0.011 step. Its reach at −40 C is −7.76 to +7.24 mV.
 
 ![loop gain](plots/amp_loop_tt.png)
 
 *amp_loop at tt, extracted, run folder build/plots/amp_loop.* The phase-2
-loop crosses over at 44.0 MHz with 72.4° of phase margin and 22.4 dB of gain
-margin. The reset loop (not drawn) has 65.2° at 58.5 MHz.
+loop crosses over at 42.4 MHz with 73.7° of phase margin and 22.0 dB of gain
+margin. The reset loop (not drawn) has 68.1° at 55.9 MHz.
 
 ![integrator step](plots/int_step.png)
 
 *int_step at tt and ss_hot, extracted, run folder build/plots/int_step.* vo
 is shown against its value as p2 falls, with the 0.1 % band of the 0.3 V
 step. The slowest case, the step up at ss_hot, enters the band for good after
-32.7 ns.
+34.5 ns.
 
 ![residual and offset](plots/cal_mc.png)
 
-*cal_mc, 40 samples at each corner, from the whole sign-off run.* The offset
-before calibration (extracted) spans −2.90 to +1.99 mV, and the residual
-after it (model) stays at or below 0.495 mV.
+*cal_mc, 40 samples at each corner, from the whole sign-off run (clean
+clone, 39ad77b).* The offset before calibration (extracted) spans −2.47 to
++2.74 mV, and the residual after it (model) stays within ±0.352 mV.
 
 ![count against V_in](plots/count_curve_tt.png)
 
@@ -293,7 +293,8 @@ point; the count is 128·V_in/V_REF.
 ![model spectrum](plots/model_spectrum_tt.png)
 
 *The model's output spectrum at tt: a −6 dBFS sine at 205 Hz over 2^20
-clocks, Hann window, `make model-plots`.* SNDR is 84.9 dB in the 1 kHz band.
+clocks, Hann window, `make model-plots` on the tt parameters of the whole
+sign-off (39ad77b).* SNDR is 84.5 dB in the 1 kHz band.
 The model is linear (finite gain, settling, offsets and noise, no
 distortion term), so this figure is its SNR. The band is ideal, bins 3 to
 1 kHz of the record with no decimation filter, and the 1/f term is the

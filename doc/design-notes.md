@@ -141,6 +141,16 @@ its V_SG equal to the mirror's; with 96/0.5 x1 sat 10 mV low and PSRR read
 the code-0 offset of 24 seeds at tt from 0.81 to 0.78 mV (scratch runs, not
 committed).
 
+**Trim step above 0.6 mV at 85 C: not fixed** (inuso_trim in inuso_core;
+cal_mc, ss_hot and ff_hot, extracted core). Judged on the loop (+15 against
+0 on the transistor integrator, each of 40 samples) the step reaches
+0.608 mV at ss_hot and 0.611 mV at ff_hot, where trim_table's DC step reads
+0.588 and 0.587 mV; the Blocks table allows 0.6 mV at 85 C. The step is the
+unit current over the pair's g_m, and g_m falls with temperature faster
+than the unit current. A smaller unit would cut the reach at −40 C, which
+is −7.76 to +7.24 mV at ss_cold against the 6.5 mV needed; no attempt made
+yet, listed in signoff/pending. The residual (worst 0.352 mV) holds.
+
 **Supply square on the sampling instants** (mod_ripple, make ripple-sweep,
 tt and ss_hot, extracted core). With the square's edges on the clk edges the
 count is 48 at every corner. Delayed by 50 ns or 150 ns, the edges land 2 ns
@@ -248,7 +258,7 @@ seven-clock transient read its first step pair in the two clocks after
 reset, where the bias line and the trim reference still move. A long run at
 the accurate setting (make cal-mc-setting, nominal models, extracted core)
 shows the first pair after reset 0.05 mV above the settled value at ss_cold
-(+0.013 against −0.039 to −0.040 mV from clock 3 to clock 21), and settled
+(+0.003 against −0.045 to −0.046 mV from clock 3 to clock 21), and settled
 from clock 3 on at every corner. Fix: two settling clocks (q = 1, 0) before
 the measured pairs, nine clocks a run.
 
@@ -408,7 +418,9 @@ core), and a clock needs 60 to 160 points at the phase edges whatever the
 maximum step. The two modes run side by side in two ngspice processes, so
 that no single run comes near the limit of 20 min. The budget is not met:
 in the whole sign-off (eight runs at once) the bench took 1115 to 1248
-CPU-s a corner, 77 CPU-min in all, and CI grew to 49.7 min.
+CPU-s a corner, 77 CPU-min in all, and CI grew to 49.7 min on the slower
+machine of the time; on the present one, with the settled window added,
+386 to 427 CPU-s a corner and CI 20.0 min (clean clone, 39ad77b).
 
 **A 5 ns step lost the integrator at ss_cold** (model, ss_cold, extracted
 core). Over 16 clocks at tt a 5 ns maximum step read the integrator's state
@@ -430,8 +442,8 @@ cal_mc's tight tolerances (reltol 3e-4, chgtol 1e-15), and the model runs
 the same schedule without noise; the rows veff_error and cal_veff_error
 compare the two windows' mean effective inputs. make model-window-setting
 holds the window against 0.1 ns and reltol 1e-4 throughout (short runs,
-window from clock 16): 0.016 mV (normal) and 0.024 mV (calibration) at
-ff_hot. The 128-clock run keeps the count.
+window from clock 16): 0.007 mV (normal) and 0.014 mV (calibration) at
+ff_hot, 0.004 and 0.005 mV at ss_cold. The 128-clock run keeps the count.
 
 **One clock without a step in a model run** (model, ff_hot, calibration
 mode, extracted core). In the 2 ns, default-tolerance part of the
