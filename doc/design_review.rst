@@ -6,8 +6,8 @@ the plan (R1 to R11), a second on its mismatch, layout and fault plan (R12
 to R17), two cases on the first transistor cut (S1, S2) and one found by
 the logic's bench (S3). A third review of the built design found R18 to
 R22 and, on the architecture's answers, R23 to R28; R20 (the input pin)
-and R27 (cal_mc's probes on a drawn switch network) are not built yet and
-stand in signoff/pending. Each row gives
+and R27 (cal_mc's probes on a drawn switch network) are not built yet: their
+rows say so, and they stand in signoff/pending. Each row gives
 the failing case as the review found it, its severity, the fix, the run that
 covers it and its result. Every figure names its bench, corner and netlist;
 "extracted" means the drawn core (inuso_core) from its layout with the other
@@ -279,6 +279,16 @@ budget fails with margin left elsewhere, low where only a figure moves.
        whole sign-off: +0.012 to +0.035 mV tt, −0.003 to +0.015 ss_cold, +0.025 to
        +0.042 ss_hot, +0.029 to +0.063 ff_hot (within ±0.1 mV). cal_mc's cost: 37.0 CPU-s a run against 27.2 before the settled pairs (tt, eight
        runs at once, same machine): over the budget (signoff/pending).
+   * - R20
+     - The input pin draws a mean current from the source (about 108 nA at
+       tt, V_in = 0.6 V): through 30 kΩ and 100 kΩ the mean effective input
+       reads 1.2 mV and 8.3 mV low; no bench uses more than 1 kΩ.
+     - high
+     - None in this change: the pin's figures, a 10 kΩ row of the
+       project's own and the bootstrap driver's charge belong to the input
+       pin's work, which comes next.
+     - No test or run yet: open in signoff/pending
+       (review-r20-input-pin).
    * - R21
      - model_match cannot see an error that matters (9.4 mV a count); the
        model's mean effective input read 0.20 mV off the transistors' at
@@ -345,6 +355,15 @@ budget fails with margin left elsewhere, low where only a figure moves.
        with the bottom row AABBBBAA fails on the order and on the end
        fingers (A 4, B 0), and a copy with bit 1 and bit 2 swapped to one
        side fails on the trim bits; a missing or garbled GDS fails.
+   * - R27
+     - cal_mc reads C_sa, C_sb, C_i and the bias capacitors by instance
+       name (@c.xsw.xcsa.c1, ...), which extraction renumbers once the
+       switch network is drawn.
+     - medium
+     - None in this change: the names hold while inuso_sw is simulated
+       from its netlist, as it still is; they change with the drawn switch
+       network.
+     - No test or run yet: open in signoff/pending (review-r27-probes).
    * - R28
      - The 30-minute CI has no budget behind it: 375 CPU-min on the slower
        machine is 47 min on 8 cores.

@@ -28,7 +28,9 @@ BLOCKS = ("inuso_bias", "inuso_clkgen", "inuso_sw", "inuso_core", "inuso_comp")
 # chosen setting is tight from the start: a looser reset and settling span
 # (reltol 2e-3, chgtol 1e-13) put the first measured pair of ff_hot's
 # mismatch samples 0.05 to 0.06 mV below the reference, and four settling
-# clocks at it 0.07 mV (design notes).
+# clocks at it 0.07 mV (design notes). Both spans now take the same
+# tolerances; the split stays so that a looser reset span can be held
+# against the reference again.
 SETTINGS = {
     "chosen": ("5n", "method=trap klu noopiter", "reltol=3e-4 chgtol=1e-15", "reltol=3e-4 chgtol=1e-15", 2),
     "accurate": ("0.1n", "method=trap klu", "reltol=1e-4 chgtol=1e-16", "reltol=1e-4 chgtol=1e-16", 20),

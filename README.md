@@ -50,7 +50,8 @@ the SoC's logic makes on the clk edges.
 
 ## Results
 
-From `signoff run signoff/inuso.toml` (doc/results/signoff_inuso.table.md):
+From `signoff run signoff/inuso.toml` in CI's clean-clone runs at 39ad77b and
+0d441e4, whose tables are identical (doc/results/signoff_inuso.table.md):
 inuso_core extracted from its layout, the other blocks from their netlists
 (signoff's table calls such a row "on the schematic", since those blocks have
 no layout). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, −40 C), ss_hot

@@ -182,7 +182,8 @@ model-window-setting, doc/results/model_window_setting.txt).
 
 ## Results
 
-From the whole `signoff run signoff/inuso.toml` recorded in
+From the whole `signoff run signoff/inuso.toml` in CI's clean-clone runs at
+39ad77b and 0d441e4 (identical tables), recorded in
 doc/results/signoff_inuso.table.md. Mismatch rows give the worst of 40
 fixed-seed samples at each corner.
 

@@ -284,6 +284,14 @@ copy. Fix: cal_mc's [[bench]] lists residual_mv as printed in mV
 (as_printed). With the fault planted the same check reads 1.497 mV on
 sample 50002 and misses the row.
 
+**amp_gain caught the mirror fault by a failed measure** (amp_gain,
+ff_hot, extracted core, signoff/faults/mirror_diode_x1.patch). With the
+mirror's diode on x1 the gain falls to −19.3 dB at ff_hot, and the unity-gain
+measure then found no crossing: the run failed on a measure, not on the gain
+limit. Fix: ugb_mhz is measured and printed only where gain_db is above
+0 dB, so the fault is caught by the gain row itself (5.3 dB at tt, 34.8 at
+ss_cold; the fault run of signoff/inuso_core.toml in CI at 0d441e4).
+
 **{param} in .control** (several decks). ngspice does not substitute
 `{...}` expressions inside .control; the values are taken through
 `.meas`/`.param` lines instead.
