@@ -53,9 +53,12 @@ XM6 out x1 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=1 ad=29 as=29 pd=200.5
 * for output resistance.
 XM7 out vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * R_z: triode nfet, gate at vdd, source at x1: V_GS = V_SG(M6), so its
-* conductance follows g_m6 (R_z*g_m6 from 1.6 at ss_cold to 4.4 at
-* ff_hot; 1.8 kOhm at tt). With the 62/0.5 stage-2 pfet, W = 2 gave up to
-* 4.7 and a zero below the crossover; 3.5 puts the zero near the crossover.
+* conductance follows g_m6. W = 3.5 was set with the 62/0.5 stage-2 pfet,
+* where W = 2 gave R_z*g_m6 up to 4.7 and a zero below the crossover and 3.5
+* put it near the crossover. With 100/0.5, g_m6 is larger and R_z*g_m6 near
+* 4.4 at ff_hot (estimate from the operating point, not a bench figure):
+* kept, since pm stays 66.7 to 87.9 deg and int_step 27.8 to 34.5 ns at the
+* four corners (extracted); not re-optimised.
 XMZ x1 vdd cz vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
 * C_c: 8 MIM units of 125 fF (1 pF); bottom plate (metal3, the larger
 * parasitic) on out, the low-impedance side.
