@@ -2,18 +2,20 @@
 * bench, V_in = V_REF/2. scripts/cal_mc.py includes it after the kit's models,
 * the cells, the loop (loop_bench.inc with the core's line moved behind the
 * bias, so that its mismatch is drawn as in the table's run), tmax, settle
-* (an even number of clocks, also set as $settle for .control) and the
+* (an odd number of clocks, also set as $settle for .control) and the
 * integration setting. vo is read in phase 1 of every clock, 130 ns after the
 * rising clk edge; the measured steps begin after the settling clocks (S):
 *   clock 0           reset
-*   clocks 1-S        settling, normal mode, code 0, q = 1 then 0 in turn
+*   clocks 1-S        settling, normal mode, code 0, q = 0 then 1 in turn
 *   clocks S+1, S+2   normal mode, code 0, q = 1 then 0
 *   clocks S+3, S+4   calibration mode, q = 1 with swap = 0, then q = 0 with swap = 1
 *   clock S+5         code 0 -> +15 after the read; the step carries the jump, unused
 *   clock S+6         normal mode, code +15, q = 0
 * The bias line and the trim reference still move in the first clocks after
 * reset (at ss_cold most), so a pair read there is off its settled value by
-* up to 0.1 mV.
+* up to 0.1 mV. Each vo step also kicks the bias line through the second
+* stage's sink (about 1 mV at ss_cold, recovering over a clock), so a pair
+* reads its settled value only after a step of the other sign.
 * Code -16 is not stepped: its jump would cost two more clocks, and the two
 * halves of the table scale alike: the transient's step over the table's, at
 * +15 against -16, differed by at most 0.12 % in the mean at each corner (the
@@ -26,8 +28,9 @@ VIN vin_s 0 {vref/2}
 * was fully charged by the operating point and would kick rp more than later.
 VRST rst_s 0 PWL(0 0 {1/fclk+100n} 0 {1/fclk+101n} {vdd})
 
-* q = 1 in odd clocks, set 110 ns into the clock (in phase 1)
-VQ q_s 0 PULSE(0 {vdd} {1/fclk+110n} 1n 1n {1/fclk-1n} {2/fclk})
+* q = 1 in even clocks, set on the falling clk edge (in phase 1), where the
+* solver already takes fine steps
+VQ q_s 0 PULSE(0 {vdd} {2/fclk+100n} 1n 1n {1/fclk-1n} {2/fclk})
 
 * cal and swap change 2 ns after the rising clk edge, as the calibration
 * logic drives them: in the tail of the phase 2 before, where the left
@@ -44,11 +47,12 @@ VT2 t2_s 0 PWL(0 0 {(settle+5)/fclk+150n} 0 {(settle+5)/fclk+151n} {vdd})
 VT3 t3_s 0 PWL(0 0 {(settle+5)/fclk+150n} 0 {(settle+5)/fclk+151n} {vdd})
 VT4 t4_s 0 0
 
-* end of the settling clocks: the integration setting is loose before it
-* and tight from the first measured read on. Errors before it are wiped by
-* the reset or taken up by the settling; the unused step's errors carried
-* into the next measured step at ff_hot (0.036 mV), so it stays tight.
-VRESET reset_done 0 PWL(0 0 {(settle+1)/fclk+130n} 0 {(settle+1)/fclk+131n} 1)
+* end of the reset clock: the integration setting is loose before it and
+* tight from clock 1 on. Even in the reset clock, reltol 1e-3 moved ff_hot's
+* +15 step by 0.042 mV; loose settling clocks left their errors in the slow
+* nodes, and the unused step's errors carried into the next measured step at
+* ff_hot (0.036 mV), so both stay tight (design notes).
+VRESET reset_done 0 PWL(0 0 {1/fclk} 0 {1/fclk+1n} 1)
 VPERIOD period 0 {1/fclk}
 
 * The operating point starts with vo and sum at vcm. Without it, the reset

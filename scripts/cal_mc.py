@@ -18,27 +18,24 @@ STEPS = ROOT / "bench" / "cal_mc_steps.inc"
 BLOCKS = ("inuso_bias", "inuso_clkgen", "inuso_sw", "inuso_core", "inuso_comp")
 
 # Integration settings of the transient: tmax, the .option line, the
-# tolerances across the reset and settling clocks (loose) and from the first
-# measured read on (tight), and the settling clocks after reset. The chosen
-# one agrees with the reference, a long run at the accurate setting
-# throughout, within AGREEMENT at every corner, nominal and on mismatch
-# samples 1 and 2 (make cal-mc-setting, doc/results/cal_mc_setting.txt).
-# Two settling clocks are enough: the reference's pairs settle from clock 3
-# on, where its first pair after reset reads 0.05 mV off at ss_cold. The
-# chosen setting is tight from the start: a looser reset and settling span
-# (reltol 2e-3, chgtol 1e-13) put the first measured pair of ff_hot's
-# mismatch samples 0.05 to 0.06 mV below the reference, and four settling
-# clocks at it 0.07 mV (design notes). Both spans now take the same
-# tolerances; the split stays so that a looser reset span can be held
-# against the reference again.
+# tolerances of the reset clock (loose) and from clock 1 on (tight), and the
+# settling clocks after reset. The chosen one agrees with the reference, a
+# long run at the accurate setting throughout, within AGREEMENT at every
+# corner, nominal and on mismatch samples 1 and 2 (make cal-mc-setting,
+# doc/results/cal_mc_setting.txt). One settling clock is enough: each vo
+# step kicks the bias line through the second stage's sink, so a pair needs
+# one step of the other sign before it, and the first pair straight after
+# reset reads 0.05 mV off at ss_cold. Loose tolerances past the reset clock
+# left their error in the slow nodes; reltol 1e-3 on the reset clock put
+# ff_hot's +15 step 0.042 mV off (design notes).
 SETTINGS = {
-    "chosen": ("5n", "method=trap klu noopiter", "reltol=3e-4 chgtol=1e-15", "reltol=3e-4 chgtol=1e-15", 2),
-    "accurate": ("0.1n", "method=trap klu", "reltol=1e-4 chgtol=1e-16", "reltol=1e-4 chgtol=1e-16", 20),
+    "chosen": ("5n", "method=trap klu noopiter", "reltol=3e-4 chgtol=1e-14", "reltol=3e-4 chgtol=1e-15", 1),
+    "accurate": ("0.1n", "method=trap klu", "reltol=1e-4 chgtol=1e-16", "reltol=1e-4 chgtol=1e-16", 21),
 }
 AGREEMENT = 0.03e-3
 COMPARED = ("offset", "cal", "halves", "step_p15", "charge_normal", "charge_cal")
 
-# step n runs from read n to read n + 1; q = 1 in odd clocks
+# step n runs from read n to read n + 1; q = 1 in the first
 READS = 7
 NORMAL_STEPS = (1, 2)
 CAL_STEPS = (3, 4)                  # swap = 0, then swap = 1
@@ -153,8 +150,8 @@ def table_of(text):
 def steps_of(text, settle):
     """vo at the measured reads 1 .. READS (clocks settle + 1 on), vo in the
     first clock after reset, and the sample's capacitors."""
-    if settle < 0 or settle % 2:
-        raise BenchError(f"{settle} settling clocks: the count must be even, so that q = 1 leads each pair")
+    if settle < 1 or settle % 2 == 0:
+        raise BenchError(f"{settle} settling clocks: the count must be odd, so that q = 1 (even clocks) leads each pair")
     clocks = [f"vo_clock{n}" for n in range(1, settle + READS + 1)]
     values = figures(text, clocks + ["c_sa", "c_sb", "c_i", *BIAS_CAPS])
     trace = [values[name] for name in clocks]
@@ -201,13 +198,13 @@ def extract(reads, v_ref, leak, rest=None):
 
 def pair_offsets(trace, v_ref, leak):
     """The normal-mode V_eff less V_REF/2 of each settling pair (q = 1 in the
-    odd clock, 0 in the next), by the pair's first clock, from vo in clocks
+    even clock, 0 in the next), by the pair's first clock, from vo in clocks
     1, 2, ...: how far the loop has settled."""
-    if len(trace) < 3:
+    if len(trace) < 4:
         raise BenchError(f"{len(trace)} reads hold no step pair")
     rest = trace[0]
     offsets = {}
-    for first in range(1, len(trace) - 1, 2):
+    for first in range(2, len(trace) - 1, 2):
         one, two, three = trace[first - 1:first + 2]
         high = two - one + leak * (one - rest)
         low = three - two + leak * (two - rest)
@@ -325,14 +322,22 @@ def same_draw(first, second):
         raise BenchError(f"the two runs drew different samples (bias capacitors {first} against {second})")
 
 
-def measure(told):
-    folder = pathlib.Path(told["dir"])
-    table, loop_back, bias_table, table_seconds = simulate_table(told, folder)
-    reads, trace, c_sa, c_sb, c_i, bias_steps, steps_seconds = simulate_steps(told, folder, "chosen")
+def loop_steps(told, folder, setting, loop_back, bias_table):
+    """The transient's steps at a setting, on the same draw as the table:
+    the extracted figures, vo by clock, the leak, C_sa, C_sb, C_i and the
+    CPU seconds."""
+    reads, trace, c_sa, c_sb, c_i, bias_steps, seconds = simulate_steps(told, folder, setting)
     same_draw(bias_table, bias_steps)
     leak = (c_sa + c_sb) / c_i / gain(loop_back)
     steps = extract(reads, told["vref"], leak, trace[0])
-    figures = sample(table, loop_back, steps, c_sa, c_sb, c_i, told["vref"], told["temp"], told["seed"])
+    return steps, trace, leak, (c_sa, c_sb, c_i), seconds
+
+
+def measure(told):
+    folder = pathlib.Path(told["dir"])
+    table, loop_back, bias_table, table_seconds = simulate_table(told, folder)
+    steps, _, _, caps, steps_seconds = loop_steps(told, folder, "chosen", loop_back, bias_table)
+    figures = sample(table, loop_back, steps, *caps, told["vref"], told["temp"], told["seed"])
     return figures | {"cpu_table_s": table_seconds, "cpu_steps_s": steps_seconds}
 
 
@@ -351,10 +356,8 @@ def setting_check(told):
     table, loop_back, bias_table, _ = simulate_table(told, folder)
     found, seconds, traces = {}, {}, {}
     for setting in ("chosen", "accurate"):
-        reads, trace, c_sa, c_sb, c_i, bias_steps, seconds[setting] = simulate_steps(told, folder, setting)
-        same_draw(bias_table, bias_steps)
-        leak = (c_sa + c_sb) / c_i / gain(loop_back)
-        found[setting] = compared(extract(reads, told["vref"], leak, trace[0]), table)
+        steps, trace, leak, _, seconds[setting] = loop_steps(told, folder, setting, loop_back, bias_table)
+        found[setting] = compared(steps, table)
         traces[setting] = pair_offsets(trace[:SETTINGS[setting][4] + 3], told["vref"], leak)
     figures = {}
     for name in COMPARED:

@@ -16,7 +16,7 @@ V_REF = 1.2
 
 def reads_of(v_eff, k=0.2496, leak=4e-5, start=0.9):
     """vo at reads 1..7 from the loop equation, for V_eff of steps 1..6 and
-    q = 1 in odd clocks (the bench's sequence)."""
+    q = 1 in the odd steps (the bench's sequence)."""
     reads, v = {1: start}, 0.0
     for n in range(1, 7):
         v = (1 - leak) * v + k * (v_eff[n] - V_REF * (n % 2))
@@ -235,58 +235,64 @@ def test_decks_run_side_by_side_and_a_failed_one_is_refused(tmp_path):
 # --- SETTLED PAIRS ------------------------------------------------------------
 
 def trace_of(settling_mv, measured, k=0.2496, leak=4e-5, start=0.9):
-    """vo in clocks 1 .. S + 7: the settling pairs at V_REF/2 plus the
-    offsets given (mV, one a pair), then the measured sequence."""
-    v_eff = [0.6 + mv * MV for mv in settling_mv for _ in range(2)] + [measured[n] for n in range(1, 7)]
+    """vo in clocks 1 .. S + 7: a settling step with q = 0 at V_REF/2, the
+    settling pairs at V_REF/2 plus the offsets given (mV, one a pair, q = 1
+    in even clocks), then the measured sequence."""
+    v_eff = [0.6] + [0.6 + mv * MV for mv in settling_mv for _ in range(2)] + [measured[n] for n in range(1, 7)]
     trace, v = [start], 0.0
     for n, value in enumerate(v_eff, 1):
-        v = (1 - leak) * v + k * (value - V_REF * (n % 2))
+        v = (1 - leak) * v + k * (value - V_REF * (1 - n % 2))
         trace.append(start + v)
     return trace
 
 
 def test_pair_offsets_follow_the_settling():
     trace = trace_of([0.30, -0.05, 0.12], SEQUENCE)
-    offsets = cal_mc.pair_offsets(trace[:9], V_REF, 4e-5)
-    assert sorted(offsets) == [1, 3, 5, 7]
-    assert [offsets[n] / MV for n in (1, 3, 5, 7)] == pytest.approx([0.30, -0.05, 0.12, 0.4], abs=1e-6)
+    offsets = cal_mc.pair_offsets(trace[:10], V_REF, 4e-5)
+    assert sorted(offsets) == [2, 4, 6, 8]
+    assert [offsets[n] / MV for n in (2, 4, 6, 8)] == pytest.approx([0.30, -0.05, 0.12, 0.4], abs=1e-6)
 
 
 def test_pair_offsets_refuse_a_dead_loop_and_a_short_trace():
     with pytest.raises(cal_mc.BenchError, match="does not integrate"):
-        cal_mc.pair_offsets([0.9, 0.9, 0.9], V_REF, 0.0)
+        cal_mc.pair_offsets([0.9, 0.9, 0.9, 0.9], V_REF, 0.0)
     with pytest.raises(cal_mc.BenchError, match="no step pair"):
-        cal_mc.pair_offsets([0.9, 0.75], V_REF, 0.0)
+        cal_mc.pair_offsets([0.9, 1.05, 0.9], V_REF, 0.0)
 
 
 def test_extract_after_settling_takes_the_rest_level():
     trace = trace_of([0.2] * 4, SEQUENCE)
-    reads = {n: trace[8 + n - 1] for n in range(1, 8)}
+    reads = {n: trace[9 + n - 1] for n in range(1, 8)}
     found = cal_mc.extract(reads, V_REF, 4e-5, trace[0])
     assert found["offset"] == pytest.approx(0.4 * MV, abs=1e-9)
     assert found["halves"] == pytest.approx(0.2 * MV, abs=1e-9)
     assert found["step_p15"] == pytest.approx(7.7 * MV, abs=1e-9)
+    # taken as if the settling step were not there, the reads are two steps
+    # of the wrong sign
+    with pytest.raises(cal_mc.BenchError, match="does not integrate"):
+        cal_mc.extract({n: trace[8 + n - 1] for n in range(1, 8)}, V_REF, 4e-5, trace[0])
 
 
 def steps_text(settle):
-    text = "".join(f"vo_clock{n} = {0.9 - 0.15 * (n % 2 == 0):.6g}\n" for n in range(1, settle + 8))
+    text = "".join(f"vo_clock{n} = {0.9 + 0.15 * (n % 2 == 0):.6g}\n" for n in range(1, settle + 8))
     return text + ("c_sa = 1.25e-13\nc_sb = 1.26e-13\nc_i = 1.0e-12\n"
                    "@c.xbias.xcf1.c1[capacitance] = 1.29e-13\n@c.xbias.xcf2.c1[capacitance] = 1.30e-13\n")
 
 
 def test_steps_of_takes_the_reads_after_the_settling_clocks():
-    text = steps_text(4).replace("vo_clock5 = 0.9", "vo_clock5 = 0.91")
-    reads, trace, c_sa, c_sb, c_i, bias = cal_mc.steps_of(text, 4)
-    assert len(trace) == 11 and trace[4] == 0.91
-    assert reads[1] == 0.91 and reads[7] == trace[10]
+    text = steps_text(3).replace("vo_clock4 = 1.05", "vo_clock4 = 1.06")
+    reads, trace, c_sa, c_sb, c_i, bias = cal_mc.steps_of(text, 3)
+    assert len(trace) == 10 and trace[3] == 1.06
+    assert reads[1] == 1.06 and reads[7] == trace[9]
     assert (c_sa, c_sb, c_i) == (1.25e-13, 1.26e-13, 1.0e-12)
 
 
 @pytest.mark.parametrize("text, settle, words", [
-    (steps_text(4), 6, "no vo_clock12"),
-    (steps_text(4).replace("vo_clock3 = ", "vo_clock3 = x"), 4, "not a number"),
-    (steps_text(4).replace("c_i = ", "c_x = "), 4, "no c_i"),
-    (steps_text(4), 3, "must be even"),
+    (steps_text(3), 5, "no vo_clock11"),
+    (steps_text(3).replace("vo_clock3 = ", "vo_clock3 = x"), 3, "not a number"),
+    (steps_text(3).replace("c_i = ", "c_x = "), 3, "no c_i"),
+    (steps_text(3), 2, "must be odd"),
+    (steps_text(3), -1, "must be odd"),
 ])
 def test_steps_of_refuses_missing_or_garbled_output(text, settle, words):
     with pytest.raises(cal_mc.BenchError, match=words):
@@ -302,8 +308,7 @@ def test_compared_charge_terms_stand_on_the_table():
     assert set(found) == set(cal_mc.COMPARED)
 
 
-def test_the_settings_settle_for_an_even_count():
+def test_the_reference_settles_longest():
     chosen, accurate = cal_mc.SETTINGS["chosen"], cal_mc.SETTINGS["accurate"]
-    assert chosen[4] % 2 == 0 and accurate[4] % 2 == 0
-    assert accurate[4] > chosen[4]
+    assert accurate[4] > chosen[4] >= 1
     assert accurate[:4] == ("0.1n", "method=trap klu", "reltol=1e-4 chgtol=1e-16", "reltol=1e-4 chgtol=1e-16")
