@@ -17,7 +17,9 @@ import spectrum  # noqa: E402
 # state; in calibration mode swap rises after 64 counted decisions. A settled
 # window of 8 clocks follows for the mean effective input at 0.1 mV (swap
 # falls after its first 4 in calibration mode), and one clock more for its
-# end state.
+# end state. The model bench runs calibration mode on the transistors as a
+# short run whose window starts at CAL_WINDOW_FIRST, once the loop has
+# settled (swap then rises at the window).
 RESET_CLOCKS = 3
 DISCARDED = 2
 COUNTED = 128
@@ -30,6 +32,7 @@ WINDOW_FIRST = LAST + 2
 WINDOW_LAST = WINDOW_FIRST + WINDOW - 1
 SWAP_BACK_AT = WINDOW_FIRST + WINDOW // 2
 CLOCKS = WINDOW_LAST + 2
+CAL_WINDOW_FIRST = 16
 
 # SNDR record: 2^20 clocks, a -6 dBFS sine at bin 43 (205 Hz at 5 MHz), a 1 kHz band
 RECORD = 2 ** 20
@@ -38,9 +41,11 @@ BAND = 1e3
 AMPLITUDE_DBFS = -6
 
 
-def schedule(cal):
-    """(reset, swap) of every clock of one mode's run."""
-    return [(n < RESET_CLOCKS, int(cal and SWAP_AT <= n < SWAP_BACK_AT)) for n in range(CLOCKS)]
+def schedule(cal, window_first=WINDOW_FIRST):
+    """(reset, swap) of every clock of one mode's run, with its window from
+    window_first."""
+    swap_up, swap_down = min(SWAP_AT, window_first), window_first + WINDOW // 2
+    return [(n < RESET_CLOCKS, int(cal and swap_up <= n < swap_down)) for n in range(window_first + WINDOW + 1)]
 
 
 def mean_input(q, v, first, last, loop):
@@ -52,11 +57,11 @@ def mean_input(q, v, first, last, loop):
     return loop.v_ref * ones / n + drift / (loop.k * n)
 
 
-def states(loop, cal):
+def states(loop, cal, window_first=WINDOW_FIRST):
     """q and the state v at each clock of one mode's run of the model."""
     modulator = model.Modulator(loop)
     q, v = [], []
-    for reset, swap in schedule(cal):
+    for reset, swap in schedule(cal, window_first):
         v.append(modulator.v)
         q.append(modulator.clock(cal, swap, 0, reset))
     return q, v
@@ -68,11 +73,11 @@ def one_mode(loop, cal):
     return sum(q[FIRST:LAST + 1]), mean_input(q, v, FIRST, LAST, loop)
 
 
-def window(loop, cal):
+def window(loop, cal, window_first=WINDOW_FIRST):
     """Mean effective input over the settled window of one mode's run,
     without noise: the transistor runs have none."""
-    q, v = states(dataclasses.replace(loop, noise=0.0, flicker=0.0), cal)
-    return mean_input(q, v, WINDOW_FIRST, WINDOW_LAST, loop)
+    q, v = states(dataclasses.replace(loop, noise=0.0, flicker=0.0), cal, window_first)
+    return mean_input(q, v, window_first, window_first + WINDOW - 1, loop)
 
 
 def two_modes(loop):

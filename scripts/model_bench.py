@@ -22,21 +22,25 @@ BENCH = ROOT / "bench"
 PARENT = ROOT / "spice" / "inuso_mod.spice"
 V_IN = 0.45
 
-# The counted clocks of the transistor runs take mod_quiet's setting, a 2 ns
-# maximum step with the default tolerances, which moves the mean effective
-# input by about 0.15 mV: enough for the count alone. A 5 ns step, within
-# 0.07 mV of 0.1 ns over 16 clocks at tt, lost the integrator at ss_cold
-# (design notes). The settled window after them runs at cal_mc's tight
-# tolerances, which the window check holds against the accurate setting.
+# The counted clocks of the transistor runs take a 2 ns maximum step and
+# bench/mod_bench.inc's tolerances, which is enough for the count; its
+# accurate = 1, with 0.1 ns steps, is the accurate setting. mod_quiet's 5 ns
+# step lost the integrator at ss_cold in this deck (design notes). The
+# settled window after them runs at cal_mc's tight tolerances, which the
+# window check holds against the accurate setting.
 TMAX = "2n"
 WINDOW_TOLERANCES = cal_mc.SETTINGS["chosen"][3]
-ACCURATE = ("0.1n", cal_mc.SETTINGS["accurate"][3])
 STATE_BEFORE_P1_FALLS = 3e-9        # s; vo has settled in phase 1 by then
 MODES = {"normal": "mod_normal.inc", "cal": "model_cal.inc"}
 
+# The bench's windows: normal mode after its 128 counted clocks, calibration
+# mode in a short run once the loop has settled (the calibration mode's count
+# is no row)
+WINDOWS = {"normal": model_run.WINDOW_FIRST, "cal": model_run.CAL_WINDOW_FIRST}
+
 # The window check: a short run of each mode whose window starts 13 clocks
 # after reset, at the bench's setting and at the accurate one throughout
-CHECK_WINDOW_FIRST = 16
+CHECK_WINDOW_FIRST = model_run.CAL_WINDOW_FIRST
 AGREEMENT = 0.03e-3
 
 # 1/f fit of the input-referred density S(f) = S_w + K/f, and the white
@@ -71,19 +75,21 @@ def modulator_deck(told, folder, mode, window_first=model_run.WINDOW_FIRST, sett
     swap_up = min(model_run.SWAP_AT, window_first)
     swap_down = window_first + model_run.WINDOW // 2
     end = window_first + model_run.WINDOW
-    tmax, tight = (TMAX, WINDOW_TOLERANCES) if setting == "bench" else ACCURATE
     saved = "v(clk) v(rst_n) v(q) v(vcm) v(xdut.vo) v(xdut.p1)"
     body = [f'.include "{parent}"', "VSUP vsup 0 {vdd}", f'.include "{BENCH / "mod_bench.inc"}"',
-            f".param swap_up={swap_up} swap_down={swap_down}", f'.include "{BENCH / MODES[mode]}"',
+            f".param swap_up={swap_up} swap_down={swap_down}", f".param sim_tmax={{accurate ? 0.1n : {TMAX}}}",
+            f'.include "{BENCH / MODES[mode]}"',
             f"VTIGHT window 0 PWL(0 0 {{{window_first}/fclk}} 0 {{{window_first}/fclk+1n}} 1)",
-            f".save {saved} i(vsup) v(window)", f".tran 1n {{{end}/fclk+190n}} 0 {tmax}",
-            ".control", "set num_threads=1"]
+            f".save {saved} i(vsup) v(window)", f".tran 1n {{{end}/fclk+190n}} 0 {{sim_tmax}}",
+            ".control", "set num_threads=1", "option reltol=$&sim_reltol chgtol=$&sim_chgtol"]
     if setting == "bench":
-        body += ["stop when v(window) > 0.5", "run", "delete all", f"option {tight}", "resume"]
+        body += ["stop when v(window) > 0.5", "run", "delete all", f"option {WINDOW_TOLERANCES}", "resume"]
     else:
-        body += [f"option {tight}", "run"]
+        body += ["run"]
     stem = f"model_{mode}" if setting == "bench" else f"model_{mode}_{setting}"
     body += ["set wr_singlescale", "set wr_vecnames", f"wrdata {stem}.txt {saved}", "quit", ".endc"]
+    if setting == "accurate":
+        body.append(".param accurate=1")
     path = folder / f"{stem}.sp"
     path.write_text(cal_mc.deck(f"model bench: inuso_mod at {told['corner']}, {mode} mode, {setting} setting",
                                 told["header"], told["netlist"], body))
@@ -159,10 +165,8 @@ def noise_fit(table):
 def parameters(told, folder):
     """The model's Loop at this corner from the block runs, and their notes."""
     table, loop_back, bias_table, table_seconds = cal_mc.simulate_table(told, folder)
-    reads, trace, c_sa, c_sb, c_i, bias_steps, steps_seconds = cal_mc.simulate_steps(told, folder, "chosen")
-    cal_mc.same_draw(bias_table, bias_steps)
+    steps, _, _, (c_sa, c_sb, c_i), steps_seconds = cal_mc.loop_steps(told, folder, "chosen", loop_back, bias_table)
     a = cal_mc.gain(loop_back)
-    steps = cal_mc.extract(reads, told["vref"], (c_sa + c_sb) / c_i / a, trace[0])
     _, scale = cal_mc.trim_scale(table, steps)
     table = [table[16] + scale * (value - table[16]) for value in table]
     loop = cal_mc.sample_loop(table, steps, c_sa, c_sb, c_i, a, told["vref"], told["temp"], 1)
@@ -183,10 +187,10 @@ def parameters(told, folder):
     return loop, about, seconds
 
 
-def transistor_runs(told, folder, loop, window_first, setting):
-    """Each mode's decisions and states from its transistor run, and the CPU
-    seconds of both (side by side)."""
-    paths = [modulator_deck(told, folder, mode, window_first, setting) for mode in MODES]
+def transistor_runs(told, folder, loop, windows, setting):
+    """Each mode's decisions and states from its transistor run, with its
+    window from windows[mode], and the CPU seconds of both (side by side)."""
+    paths = [modulator_deck(told, folder, mode, windows[mode], setting) for mode in MODES]
     _, seconds = cal_mc.run_together(paths)
     found = {}
     for mode, path in zip(MODES, paths):
@@ -202,26 +206,24 @@ def measure_corner(told):
     model.write_parameters(path, loop, about)
     loop, _ = model.read_parameters(path)
 
-    runs, transient_seconds = transistor_runs(told, folder, loop, model_run.WINDOW_FIRST, "bench")
-    counted = {mode: transistor_mode(*runs[mode], loop) for mode in MODES}
-    settled = {mode: transistor_mode(*runs[mode], loop, model_run.WINDOW_FIRST, model_run.WINDOW_LAST)[1]
-               for mode in MODES}
-    predicted, windows = model_run.two_modes(loop), model_run.two_windows(loop)
+    runs, transient_seconds = transistor_runs(told, folder, loop, WINDOWS, "bench")
+    ones_t, count_t = transistor_mode(*runs["normal"], loop)
+    ones_m, count_m = model_run.one_mode(loop, False)
     sndr = model_run.sndr(loop)
 
     halves = {"normal": V_IN, "cal": loop.v_ref / 2}
-    figures = {}
+    figures = {
+        "ones_transistor": ones_t, "ones_model": ones_m, "count_error": abs(ones_m - ones_t),
+        "count_veff_transistor_mv": (count_t - V_IN) * 1e3, "count_veff_model_mv": (count_m - V_IN) * 1e3,
+    }
     for mode, prefix in (("normal", ""), ("cal", "cal_")):
-        (ones_t, count_t), (ones_m, count_m) = counted[mode], predicted[mode]
-        veff_t, veff_m = settled[mode], windows[mode]
+        first = WINDOWS[mode]
+        veff_t = transistor_mode(*runs[mode], loop, first, first + model_run.WINDOW - 1)[1]
+        veff_m = model_run.window(loop, mode == "cal", first)
         figures |= {
-            f"{prefix}ones_transistor": ones_t, f"{prefix}ones_model": ones_m,
-            f"{prefix}count_error": abs(ones_m - ones_t),
             f"{prefix}veff_transistor_mv": (veff_t - halves[mode]) * 1e3,
             f"{prefix}veff_model_mv": (veff_m - halves[mode]) * 1e3,
             f"{prefix}veff_error_mv": (veff_m - veff_t) * 1e3,
-            f"{prefix}count_veff_transistor_mv": (count_t - halves[mode]) * 1e3,
-            f"{prefix}count_veff_model_mv": (count_m - halves[mode]) * 1e3,
         }
     inband = math.sqrt(loop.noise ** 2 * 2 * model_run.BAND / loop.fclk
                        + loop.flicker * math.log(model_run.BAND * model_run.RECORD / loop.fclk))
@@ -242,7 +244,7 @@ def window_check(told):
     first, last = CHECK_WINDOW_FIRST, CHECK_WINDOW_FIRST + model_run.WINDOW - 1
     found, seconds = {}, {}
     for setting in ("bench", "accurate"):
-        runs, seconds[setting] = transistor_runs(told, folder, loop, first, setting)
+        runs, seconds[setting] = transistor_runs(told, folder, loop, dict.fromkeys(MODES, first), setting)
         found[setting] = {mode: transistor_mode(*runs[mode], loop, first, last)[1] for mode in MODES}
     halves = {"normal": V_IN, "cal": loop.v_ref / 2}
     figures = {}

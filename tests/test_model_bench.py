@@ -27,18 +27,18 @@ def ideal(**changes):
     return loop.Loop(**(values | changes))
 
 
-def waveforms(model, cal, vcm=0.9):
+def waveforms(model, cal, vcm=0.9, window_first=run.WINDOW_FIRST):
     """The table that a transistor run would write if the circuit were the
     model: rst_n low for the reset clocks, q changing D after each falling
     clk edge to that clock's decision, vo - vcm holding the state through
     phase 1."""
     modulator, q, v = loop.Modulator(model), [], []
-    for reset, swap in run.schedule(cal):
+    for reset, swap in run.schedule(cal, window_first):
         v.append(modulator.v)
         q.append(modulator.clock(cal, swap, 0, reset))
-    period, step = 1 / FCLK, 2e-9
-    time = np.arange(0, (run.CLOCKS + 1) * period, step)
-    clock = np.minimum((time * FCLK).astype(int), run.CLOCKS - 1)
+    period, step, clocks = 1 / FCLK, 2e-9, len(q)
+    time = np.arange(0, (clocks + 1) * period, step)
+    clock = np.minimum((time * FCLK).astype(int), clocks - 1)
     within = time - clock * period
     clk = np.where(within < period / 2, VDD, 0.0)
     rst_n = np.where(time < run.RESET_CLOCKS * period + 2.5e-9, 0.0, VDD)
@@ -119,12 +119,12 @@ def test_noise_fit_refuses_a_short_run():
 # --- the settled window
 
 @pytest.mark.parametrize("offset_mv", [+0.3, -0.2])
-@pytest.mark.parametrize("cal", [False, True])
-def test_the_window_reading_gives_the_model_s_own_figure(offset_mv, cal):
+@pytest.mark.parametrize("cal, first", [(False, run.WINDOW_FIRST), (True, run.WINDOW_FIRST), (True, run.CAL_WINDOW_FIRST)])
+def test_the_window_reading_gives_the_model_s_own_figure(offset_mv, cal, first):
     model = ideal(v_os=offset_mv * MV, c_sa=131e-15, c_sb=119e-15, p=1 - 1e-4)
-    q, v = model_bench.transistor_clocks(waveforms(model, cal), VDD, FCLK)
-    _, settled = model_bench.transistor_mode(q, v, model, run.WINDOW_FIRST, run.WINDOW_LAST)
-    assert settled == pytest.approx(run.window(model, cal), abs=1e-9)
+    q, v = model_bench.transistor_clocks(waveforms(model, cal, window_first=first), VDD, FCLK)
+    _, settled = model_bench.transistor_mode(q, v, model, first, first + run.WINDOW - 1)
+    assert settled == pytest.approx(run.window(model, cal, first), abs=1e-9)
     assert settled == pytest.approx((0.6 if cal else 0.45) + offset_mv * MV, abs=1e-9)
 
 
@@ -150,21 +150,31 @@ def test_the_bench_deck_tightens_at_the_window(tmp_path):
     text = model_bench.modulator_deck(cells(tmp_path), tmp_path, "cal").read_text()
     assert ".param swap_up=69 swap_down=138" in text
     assert "VTIGHT window 0 PWL(0 0 {134/fclk} 0 {134/fclk+1n} 1)" in text
-    assert ".tran 1n {142/fclk+190n} 0 2n" in text
+    assert ".tran 1n {142/fclk+190n} 0 {sim_tmax}" in text
     lines = text.splitlines()
-    assert lines.index("stop when v(window) > 0.5") < lines.index("run") < \
-        lines.index("option reltol=3e-4 chgtol=1e-15") < lines.index("resume")
+    assert lines.index("option reltol=$&sim_reltol chgtol=$&sim_chgtol") < lines.index("stop when v(window) > 0.5") \
+        < lines.index("run") < lines.index("option reltol=3e-4 chgtol=1e-15") < lines.index("resume")
+    assert ".param accurate=1" not in text
     assert "wrdata model_cal.txt" in text
 
 
 def test_the_check_deck_is_accurate_throughout(tmp_path):
     text = model_bench.modulator_deck(cells(tmp_path), tmp_path, "cal", 16, "accurate").read_text()
     assert ".param swap_up=16 swap_down=20" in text
-    assert ".tran 1n {24/fclk+190n} 0 0.1n" in text
+    assert ".tran 1n {24/fclk+190n} 0 {sim_tmax}" in text
     assert "stop when" not in text
     lines = text.splitlines()
-    assert lines.index("option reltol=1e-4 chgtol=1e-16") < lines.index("run")
+    assert lines.index("option reltol=$&sim_reltol chgtol=$&sim_chgtol") < lines.index("run")
+    assert lines.index(".param accurate=1") > lines.index(f'.include "{ROOT / "bench" / "mod_bench.inc"}"')
     assert "wrdata model_cal_accurate.txt" in text
+
+
+def test_the_bench_runs_calibration_mode_short(tmp_path):
+    assert model_bench.WINDOWS == {"normal": 134, "cal": 16}
+    text = model_bench.modulator_deck(cells(tmp_path), tmp_path, "cal", model_bench.WINDOWS["cal"]).read_text()
+    assert ".param swap_up=16 swap_down=20" in text
+    assert ".tran 1n {24/fclk+190n} 0 {sim_tmax}" in text
+    assert "VTIGHT window 0 PWL(0 0 {16/fclk} 0 {16/fclk+1n} 1)" in text
 
 
 def test_the_calibration_deck_takes_its_swap_clocks():

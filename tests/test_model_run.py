@@ -91,6 +91,14 @@ def test_schedule_matches_the_transistor_runs():
     assert (run.WINDOW_FIRST, run.WINDOW_LAST, run.SWAP_BACK_AT) == (134, 141, 138)
 
 
+def test_the_short_schedule_puts_swap_in_its_window():
+    cal = run.schedule(True, run.CAL_WINDOW_FIRST)
+    assert len(cal) == run.CAL_WINDOW_FIRST + run.WINDOW + 1 == 25
+    assert [n for n, (reset, _) in enumerate(cal) if reset] == [0, 1, 2]
+    assert [n for n, (_, swap) in enumerate(cal) if swap] == [16, 17, 18, 19]
+    assert run.schedule(True) == run.schedule(True, run.WINDOW_FIRST)
+
+
 def test_the_window_reads_the_effective_input_without_noise():
     # the noise would move an 8-clock mean by about 190 uV / sqrt(8)
     model = ideal(v_os=2 * MV, noise=190e-6, flicker=1e-11, seed=3)
