@@ -6,6 +6,13 @@
 * gives it: vin 1 kohm, vref 100 ohm, vcm 1 kohm, clk and logic 50 ohm with
 * 1 ns edges; ibias is a current source.
 .param vin=0.45
+
+* tolerances of the modulator's runs; accurate = 1 is the reference of make
+* long-setting (with 0.1 ns steps, which each deck sets in sim_tmax)
+.param accurate=0
+.csparam sim_reltol={accurate ? 1e-4 : 1e-3}
+.csparam sim_chgtol={accurate ? 1e-16 : 1e-14}
+
 XDUT vin vref vcm ibias clk rst_n cal swap trim0 trim1 trim2 trim3 trim4 q vdd 0 inuso_mod
 RSUP vsup vdd 1
 IB vsup ibias {ibias}

@@ -124,6 +124,37 @@ def ones(table, vdd, count=128, discard=2, clk="v(clk)", q="v(q)", rst="v(rst_n)
     return total
 
 
+def mean_input(table, vdd, k=0.25, count=128, discard=2, before=3e-9):
+    """The mean effective input over the counted decisions, from the loop
+    equation v[n+1] = v[n] + k (V_eff - V_REF q[n]): V_REF ones/N plus the
+    state's change over k N. The state v is vo - vcm read `before` seconds
+    ahead of p1's fall in the clock of each decision (the decision itself is
+    sampled at the next rising clk edge), and once more after the last one.
+    V_REF and V_in come from the table's source columns. The leak through
+    the amplifier's finite gain is left out (about 0.01 mV at 80 dB).
+    Returns (ones, V_eff - V_in in volts)."""
+    if not 0 < k < 1:
+        raise MeasureError(f"k must lie between 0 and 1, not {k}")
+    time = column(table, "time")
+    ones_counted = ones(table, vdd, count, discard)
+    released = crossings(time, column(table, "v(rst_n)"), vdd / 2)[-1]
+    edges = [edge for edge in crossings(time, column(table, "v(clk)"), vdd / 2) if edge > released]
+    first, last = edges[discard], edges[discard + count - 1]
+    period = edges[1] - edges[0]
+    falls = crossings(time, column(table, "v(xdut.p1)"), vdd / 2, rising=False)
+    start = [fall for fall in falls if first - period < fall < first]
+    end = [fall for fall in falls if last < fall < last + period]
+    if len(start) != 1 or len(end) != 1:
+        raise MeasureError("p1 does not fall once in the clock of the first counted decision and once after the last")
+    vo, vcm = column(table, "v(xdut.vo)"), column(table, "v(vcm)")
+
+    def state(fall):
+        return value_at(time, vo, fall - before) - value_at(time, vcm, fall - before)
+
+    v_ref, v_in = column(table, "v(vref_s)")[0], column(table, "v(vin_s)")[0]
+    return ones_counted, v_ref * ones_counted / count + (state(*end) - state(*start)) / (k * count) - v_in
+
+
 def settle(table, vdd, tol=1e-3, min_step=0.1, vo="v(vo)", p2="v(p2)", p2d="v(p2d)"):
     """[(step in V, settling time in s)] for each phase 2 whose step is at least min_step volts."""
     time = column(table, "time") if "time" in table else table[next(iter(table))]
@@ -168,7 +199,7 @@ def settle(table, vdd, tol=1e-3, min_step=0.1, vo="v(vo)", p2="v(p2)", p2d="v(p2
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("what", choices=["ones", "settle"])
+    parser.add_argument("what", choices=["ones", "modulator", "settle"])
     parser.add_argument("table", help="wrdata file with a header of names")
     parser.add_argument("--vdd", type=float, required=True, help="the logic level of clk, q, rst_n and the phases")
     parser.add_argument("--count", type=int, default=128)
@@ -179,6 +210,10 @@ def main(argv=None):
         table = read_table(args.table)
         if args.what == "ones":
             print(f"ones = {ones(table, args.vdd, args.count, args.discard)}")
+        elif args.what == "modulator":
+            counted, error = mean_input(table, args.vdd, count=args.count, discard=args.discard)
+            print(f"ones = {counted}")
+            print(f"veff_mv = {error * 1e3:.4f}")
         else:
             steps = settle(table, args.vdd, min_step=args.min_step)
             for number, (step, seconds) in enumerate(steps, 1):

@@ -174,3 +174,56 @@ def test_command_exits_non_zero_on_failure(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "ones", str(path), "--vdd", "1.8"],
                           capture_output=True, text=True)
     assert done.returncode == 0 and done.stdout.strip() == "ones = 43"
+
+
+def loop_table(path, v_in, v_ref=1.2, k=0.25, v_os=0.0, clocks=140, release_clock=3, vcm=0.9, delay=60e-9):
+    """The modulator's table from the ideal loop v[n+1] = v[n] + k (V_in + V_os - V_REF q[n]),
+    q[n] = v[n] > 0: vo - vcm holds v[n] through phase 1 of clock n, q changes D after the
+    falling clk edge, p1 falls D after it."""
+    v, q = [0.0], []
+    for n in range(clocks):
+        q.append(int(v[n] > 0) if n >= release_clock else 0)
+        v.append(v[n] + k * (v_in + v_os - v_ref * q[n]) if n >= release_clock else 0.0)
+    rows, step = [], 1e-9
+    for m in range(int(clocks * T / step)):
+        t = m * step
+        n, within = int(t // T), t % T
+        p1 = VDD if delay <= within < T / 2 + delay else 0.0
+        state = v[n] if within < T / 2 + delay else v[n] + 0.5 * (v[n + 1] - v[n])
+        decided = q[n] if within >= T / 2 + delay else (q[n - 1] if n else 0)
+        rows.append((t, square(t, T, 0, T / 2), VDD if t > release_clock * T + 2e-9 else 0.0, VDD * decided,
+                     p1, vcm + state, vcm, v_in, v_ref))
+    names = ["time", "v(clk)", "v(rst_n)", "v(q)", "v(xdut.p1)", "v(xdut.vo)", "v(vcm)", "v(vin_s)", "v(vref_s)"]
+    return write(path, names, rows)
+
+
+@pytest.mark.parametrize("v_os_mv", [+0.37, -0.21])
+def test_mean_input_finds_the_loop_s_offset_below_a_count(tmp_path, v_os_mv):
+    # a count of 128 resolves 9.4 mV; the state term brings the offset back
+    # to its sign and size
+    table = measure.read_table(loop_table(tmp_path / "m.txt", 0.45, v_os=v_os_mv * 1e-3))
+    counted, error = measure.mean_input(table, VDD)
+    assert counted == 48
+    assert error == pytest.approx(v_os_mv * 1e-3, abs=1e-9)
+    # the state term read with twice the step gives half of it, not the offset
+    assert measure.mean_input(table, VDD, k=0.5)[1] != pytest.approx(v_os_mv * 1e-3, abs=0.05e-3)
+
+
+def test_mean_input_refuses_a_table_without_the_state(tmp_path):
+    path = loop_table(tmp_path / "m.txt", 0.45)
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    keep = [k for k, name in enumerate(names) if name != "v(xdut.vo)"]
+    path.write_text("\n".join(" ".join(line.split()[k] for k in keep) for line in lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="no column v\\(xdut.vo\\)"):
+        measure.mean_input(measure.read_table(path), VDD)
+    with pytest.raises(measure.MeasureError, match="k must"):
+        measure.mean_input(measure.read_table(loop_table(tmp_path / "n.txt", 0.45)), VDD, k=0)
+
+
+def test_modulator_command_prints_both_figures(tmp_path):
+    path = loop_table(tmp_path / "m.txt", 0.6, v_os=0.1e-3)
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "modulator", str(path), "--vdd", "1.8"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert done.stdout.split("\n")[:2] == ["ones = 64", "veff_mv = 0.1000"]
