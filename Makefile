@@ -8,7 +8,7 @@ BENCH ?= mod_quiet
 CORNER ?= tt
 REVIEW_BENCHES := bias_copy sw_ron clk_timing comp_margin trim_table
 
-.PHONY: all count test sim signoff review review-ron review-corners cal-steps cal-mc-setting model-window-setting plot setup gds placement clean
+.PHONY: all count test sim signoff review review-ron review-corners cal-steps cal-mc-setting model-window-setting long-setting plot setup gds placement clean
 
 all: count
 
@@ -108,7 +108,7 @@ plot: count
 	$(PY) scripts/plot_mod_quiet.py build/signoff/inuso.sim.mod_quiet/spec/mod_quiet/tt/mod_wave.txt doc/plots/mod_quiet_tt.png
 
 # cal_mc's transient at its chosen integration setting and settling clocks
-# against a long reference (0.1 ns, reltol 1e-4, chgtol 1e-16 throughout, 20
+# against a long reference (0.1 ns, reltol 1e-4, chgtol 1e-16 throughout, 21
 # settling clocks) of the same sample, at every corner, nominal and on
 # mismatch samples 1 and 2 (seeds 1 and 2): both runs' figures,
 # their differences against 0.03 mV, the normal-mode figure of each settling
@@ -139,6 +139,36 @@ model-window-setting: setup gds
 	  cat build/signoff/model_window_setting.txt; \
 	  for c in $$(echo $(WINDOW_CORNERS) | tr , ' '); do echo "== $$c"; cat build/signoff/model_window_setting/spec/model_window_setting/$$c/command.log; done; \
 	  echo "exit $$status"; } > doc/results/model_window_setting.txt; cat doc/results/model_window_setting.txt
+
+# The long transients at their settings against the accurate one (0.1 ns
+# steps, 0.02 ns for int_step; reltol 1e-4, chgtol 1e-16): mod_ripple at the
+# four corners, mod_quiet at tt and at the crossing (sf_cold, V_in = 1.05 V)
+# on the count and the mean effective input, int_step at the four corners on
+# the settling time; the four groups side by side, one ngspice thread a run,
+# into doc/results/long_setting.txt. An accurate run of the modulator takes
+# longer than signoff's 30 min time-out, so the configurations are read
+# through copies in build/long-setting/config that add patience = 4.
+# Each entry: configuration, bench, corners, figure, cores, further options.
+LONG_RUNS = inuso:mod_ripple:tt,ss_cold,ss_hot,ff_hot:modulator:4: \
+  inuso:mod_quiet:tt:modulator:1: \
+  inuso_cross:mod_quiet:sf_cold:modulator:1:--at=vin=1.05 \
+  inuso:int_step:tt,ss_cold,ss_hot,ff_hot:settle:2:
+long-setting: setup gds
+	@mkdir -p doc/results build/long-setting/config
+	@rm -f build/long-setting/*.verdict; for config in inuso inuso_cross; do \
+	  printf '%s\n' "# written by make long-setting" "include = \"signoff/$$config.toml\"" "patience = 4" \
+	    > build/long-setting/config/$$config.toml; done; \
+	pids=; for run in $(LONG_RUNS); do \
+	  IFS=: read config bench corners what jobs extra <<< "$$run"; out=build/long-setting/$$config-$$bench; \
+	  { signoff sim build/long-setting/config/$$config.toml $$bench --corner $$corners $$extra --at accurate=0,1 -j $$jobs \
+	      --out $$out > $$out.txt 2>&1; status=$$?; \
+	    echo "== $$config $$bench $$extra (signoff sim exit $$status)"; \
+	    $(PY) scripts/long_setting.py $$what $$out/spec/$$bench || status=1; exit $$status; } > $$out.verdict 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	{ echo "Written by make long-setting: signoff sim --at accurate=0,1, then scripts/long_setting.py; nominal models, the core extracted."; \
+	  cat build/long-setting/*.verdict; echo "exit $$status"; } > doc/results/long_setting.txt; \
+	cat doc/results/long_setting.txt; exit $$status
 
 # The drawn core (inuso_core): build/gds/inuso_core.gds and doc/plots/inuso_core_layout.png
 gds:
