@@ -275,6 +275,38 @@ chgtol 1e-15 from the start; then 0.007 and 0.001 mV, the +15 step within
 0.027 mV, at 30 CPU-s a run alone against 22 (scratch runs on the two
 samples' decks, not committed; the recorded check is make cal-mc-setting).
 
+**One settling clock is enough** (cal_mc; R19, the CPU budget). The
+accurate run's pairs show why the first pair after reset read 0.05 mV off
+at ss_cold: each vo step kicks the bias line through the second stage's
+sink (about 1 mV at ss_cold, recovering over a clock), so a pair reads its
+settled value only after a step of the other sign. With q = 0 in one
+settling clock, the first pair (clocks 2 and 3) reads within 0.008 mV of
+the accurate run's later pairs at every corner (make cal-mc-setting).
+Fix: one settling clock, q = 1 in even clocks, the reset clock at looser
+tolerances: eight clocks after reset instead of nine, and 22 % fewer
+solver iterations at tt on sample 1.
+
+**The +15 step depends on the clock before it** (cal_mc, tt, scratch runs).
+With the jump clock at q = 0 and the +15 step at q = 1, the step read
+about 0.07 mV off the same step after a q = 1 jump clock: the step before
+it has the other sign, and with it the bias line's kick. Fix: the
+schedule keeps the jump clock at q = 1 and the +15 step at q = 0, as the
+nine-clock run had them; hence q = 1 in even clocks after one settling
+clock.
+
+**Reset clock at reltol 1e-3 moved ff_hot's +15 step** (cal_mc, make
+cal-mc-setting, ff_hot nominal). With the reset clock at reltol 1e-3 and
+chgtol 1e-14, the +15 step read 0.042 mV below the reference, over the
+0.03 mV that the setting must hold; every other corner and sample held
+within 0.024 mV. Tight tolerances (3e-4, 1e-15) from the start read the
+same 0.042 mV, reltol 1e-3 with chgtol 1e-15 0.020, 0.029 and 0.022 mV on
+ff_hot nominal and samples 1 and 2, and reltol 3e-4 with chgtol 1e-14
+0.014, 0.011 and 0.020 mV (scratch runs of the check's decks). At a 5 ns
+step the setting's error at ff_hot is 0.01 to 0.04 mV and moves with
+small changes of the setting, not in the order of the tolerances. Fix:
+the reset clock at reltol 3e-4 and chgtol 1e-14, held at every corner by
+the recorded check.
+
 **The trim-gap check's clean copy read as unprinted** (cal_mc, tt,
 schematic, seed 5). Once the settled pairs centred calibration, the clean
 copy's two samples read residuals of 0.012 and 0.014 mV, and signoff took
@@ -295,6 +327,17 @@ ss_cold; the fault run of signoff/inuso_core.toml in CI at 0d441e4).
 **{param} in .control** (several decks). ngspice does not substitute
 `{...}` expressions inside .control; the values are taken through
 `.meas`/`.param` lines instead.
+
+**Three reset clocks in int_step** (int_step, every corner, extracted
+core; the CPU budget). The bench reset the integrator for three clocks
+before its step up and for two between the steps, seven clocks at 0.1 ns.
+The reset clocks only let the amplifier come off its rail and the trim
+reference recover; with the operating point at vo = sum = vcm (.ic, as
+cal_mc has it) one reset clock does, and one clock between the steps:
+four clocks and 80 ns. The settling time agrees with 0.02 ns, reltol 1e-4
+and chgtol 1e-16 within 0.55 ns at every corner (make long-setting:
+27.75, 32.75, 34.39 and 27.93 ns at tt, ss_cold, ss_hot and ff_hot); the
+seven-clock bench read 27.8, 32.8, 34.5 and 28.3 ns.
 
 **Reset released on the rising clk edge** (int_step, tt). Released there,
 as the calibration logic does, the sum switch closed inside the first phase
@@ -452,6 +495,21 @@ compare the two windows' mean effective inputs. make model-window-setting
 holds the window against 0.1 ns and reltol 1e-4 throughout (short runs,
 window from clock 16): 0.007 mV (normal) and 0.014 mV (calibration) at
 ff_hot, 0.004 and 0.005 mV at ss_cold. The 128-clock run keeps the count.
+
+**The calibration mode's long run fed one row** (model, every corner,
+extracted core; R25, the CPU budget). The 134 clocks of the calibration
+mode's transistor run fed only cal_veff_error, whose window is the settled
+part; its count judges nothing. Fix: calibration mode runs 16 clocks (the
+window from clock 16, 13 clocks after reset, swap rising at the window and
+falling after four of its clocks), the run that make model-window-setting
+holds against 0.1 ns and reltol 1e-4; normal mode keeps its 128 counted
+clocks. cal_veff_transistor moved by −0.001 to −0.002 mV at tt, ss_hot and
+ff_hot, and by +0.031 mV at ss_cold, from −0.063 to −0.032 mV: the accurate
+short run there reads −0.035 mV (model-window-setting), so the long run's
+window at ss_cold was the one that was 0.027 mV off. veff_error moved by at
+most 0.007 mV (cal_mc's new setting changes the model's parameters).
+Figures: signoff sim of the model bench at the four corners (extracted
+core), against the clean-clone CI at e4d8d32.
 
 **One clock without a step in a model run** (model, ff_hot, calibration
 mode, extracted core). In the 2 ns, default-tolerance part of the
