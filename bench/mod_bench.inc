@@ -7,11 +7,16 @@
 * 1 ns edges; ibias is a current source.
 .param vin=0.45
 
-* tolerances of the modulator's runs; accurate = 1 is the reference of make
+* tolerances of the modulator's runs, and of the settled window where a deck
+* reads the mean effective input; accurate = 1 is the reference of make
 * long-setting (with 0.1 ns steps, which each deck sets in sim_tmax)
 .param accurate=0
 .csparam sim_reltol={accurate ? 1e-4 : 1e-3}
 .csparam sim_chgtol={accurate ? 1e-16 : 1e-14}
+.csparam win_reltol={accurate ? 1e-4 : 3e-4}
+.csparam win_chgtol={accurate ? 1e-16 : 1e-15}
+* KLU: 100 CPU-s against 124 with the default solver (mod_quiet, tt, 5 ns)
+.option klu
 
 XDUT vin vref vcm ibias clk rst_n cal swap trim0 trim1 trim2 trim3 trim4 q vdd 0 inuso_mod
 RSUP vsup vdd 1

@@ -8,16 +8,23 @@ mod_ripple: inuso_mod, 128 clocks after reset, V_in = 0.45 V, trim code 0, 50 mV
 .param ripple_delay=0
 VSUP vsup 0 PULSE({vdd} {vdd-0.05} {ripple_delay} 1n 1n {0.5/fclk-1n} {1/fclk})
 .include mod_bench.inc
-* steps of 5 ns: the count and the mean effective input agree with the
-* accurate setting (make long-setting)
+* steps of 5 ns at loose tolerances for the counted clocks: the count agrees
+* with the accurate setting, their mean effective input not (up to 0.25 mV
+* off); the window after them at tight tolerances (make long-setting)
 .param sim_tmax={accurate ? 0.1n : 5n}
 .include mod_normal.inc
-.tran 1n {136/fclk} 0 {sim_tmax}
-.save v(clk) v(rst_n) v(q) i(vsup) v(vcm) v(xdut.vo) v(xdut.p1) v(vin_s) v(vref_s)
+* the window: clocks 134 to 141, after the counted 5 to 132 and one more
+VTIGHT window 0 PWL(0 0 {134/fclk} 0 {134/fclk+1n} 1)
+.tran 1n {143/fclk} 0 {sim_tmax}
+.save v(clk) v(rst_n) v(q) i(vsup) v(vcm) v(xdut.vo) v(xdut.p1) v(vin_s) v(vref_s) v(window)
 .control
 set num_threads=1
 option reltol=$&sim_reltol chgtol=$&sim_chgtol
+stop when v(window) > 0.5
 run
+delete all
+option reltol=$&win_reltol chgtol=$&win_chgtol
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata mod_q.txt v(clk) v(rst_n) v(q) v(vcm) v(xdut.vo) v(xdut.p1) v(vin_s) v(vref_s)

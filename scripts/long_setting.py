@@ -6,8 +6,8 @@ setting) and CORNER_accurate_1.0 (the accurate one) for each corner, where other
 values may follow (CORNER_accurate_0.0_vin_1.05).
 
     modulator  mod_quiet, mod_ripple: the count of ones must be equal and the
-               mean effective input within VEFF_MV (measure.mean_input, from
-               mod_q.txt)
+               mean effective input over the settled window within VEFF_MV
+               (measure.modulator, from mod_q.txt)
     settle     int_step: the settling time within SETTLE_NS (measure.settle,
                from int_vo.txt)
 
@@ -18,6 +18,7 @@ corner, table or figure that is missing.
 import argparse
 import pathlib
 import re
+import subprocess
 import sys
 
 import measure
@@ -49,17 +50,27 @@ def pairs(folder):
 
 
 def elapsed(run):
-    """Seconds from the deck's start to its log's end, as CI counts them."""
+    """Seconds from the run's start to its end: run.log is born when ngspice
+    starts and last written when it ends (signoff writes run.log.cmd for
+    every run at once, before the queued ones start). None where the file
+    system keeps no birth time or the log is missing."""
     try:
-        return (run / "run.log").stat().st_mtime - (run / "run.log.cmd").stat().st_mtime
-    except OSError:
-        return float("nan")
+        born = int(subprocess.run(["stat", "-c", "%W", str(run / "run.log")], capture_output=True,
+                                  text=True, check=True).stdout)
+        ended = (run / "run.log").stat().st_mtime
+    except (OSError, ValueError, subprocess.CalledProcessError):
+        return None
+    return ended - born if born > 0 else None
+
+
+def shown_seconds(seconds):
+    return "unknown" if seconds is None else f"{seconds:.0f} s"
 
 
 def figures(what, run, vdd):
     table = measure.read_table(run / TABLES[what])
     if what == "modulator":
-        ones, error = measure.mean_input(table, vdd)
+        ones, error = measure.modulator(table, vdd)
         return {"ones": ones, "veff_mv": error * 1e3}
     return {"settle_ns": max(seconds for _, seconds in measure.settle(table, vdd, min_step=0.2)) * 1e9}
 
@@ -96,7 +107,7 @@ def main(argv=None):
             agreed &= agrees
             shown = [f"{name} {value:.4g} (accurate {accurate[name]:.4g})" for name, value in bench.items()]
             shown += [f"{name} {value:+.4f}" for name, value in differences.items()]
-            shown += [f"elapsed {elapsed(bench_run):.0f} s (accurate {elapsed(accurate_run):.0f} s)"]
+            shown += [f"elapsed {shown_seconds(elapsed(bench_run))} (accurate {shown_seconds(elapsed(accurate_run))})"]
             print(f"{corner}: {', '.join(shown)}: {'agrees' if agrees else 'DISAGREES'}")
     except (SettingError, measure.MeasureError) as trouble:
         print(f"long_setting: {trouble}", file=sys.stderr)

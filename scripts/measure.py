@@ -6,6 +6,11 @@ line of vector names, then one row of numbers a time point.
     ones    q at each rising clk edge after rst_n rises: the first `discard`
             decisions are dropped (as the calibration logic drops two), the
             next `count` are counted. Prints ones = N.
+    modulator  mod_quiet's and mod_ripple's figures: ones as above, and the
+            mean effective input less V_in (V_REF ones/N plus the integrator's
+            change over k N, the state read in phase 1) over the 8 decisions
+            after the counted ones and one more, which the decks run at tight
+            tolerances. Prints ones = N and veff_mv.
     settle  the integrator's step in phase 2: its size is v(vo) as p2
             starts to fall (crosses 90 % of vdd: the held value, before the
             switches' own turn-off kicks vo) less v(vo) when p2 rose (before
@@ -22,6 +27,10 @@ command exits non-zero: a figure is never made up from a partial table.
 import argparse
 import math
 import sys
+
+
+# the settled window of the modulator's benches, in decisions
+WINDOW = 8
 
 
 class MeasureError(Exception):
@@ -41,6 +50,7 @@ def read_table(path):
     if len(set(names)) != len(names) or any(_is_number(name) for name in names):
         raise MeasureError(f"{path}: the first line is not a header of distinct names")
     columns = {name: [] for name in names}
+    last_time = None
     for number, words in enumerate(lines[1:], 2):
         if len(words) != len(names):
             raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} names")
@@ -50,11 +60,16 @@ def read_table(path):
             raise MeasureError(f"{path}:{number}: not a number in {' '.join(words)}")
         if not all(map(math.isfinite, values)):
             raise MeasureError(f"{path}:{number}: a value is not finite")
+        if last_time is not None and values[0] < last_time:
+            raise MeasureError(f"{path}:{number}: the first column, {names[0]}, does not rise")
+        # two solver points closer than wrdata's nine digits print at one
+        # time (at a breakpoint); the later one stands
+        if values[0] == last_time:
+            for name in names:
+                columns[name].pop()
         for name, value in zip(names, values):
             columns[name].append(value)
-    time = columns[names[0]]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: the first column, {names[0]}, does not rise")
+        last_time = values[0]
     return columns
 
 
@@ -124,35 +139,43 @@ def ones(table, vdd, count=128, discard=2, clk="v(clk)", q="v(q)", rst="v(rst_n)
     return total
 
 
-def mean_input(table, vdd, k=0.25, count=128, discard=2, before=3e-9):
-    """The mean effective input over the counted decisions, from the loop
-    equation v[n+1] = v[n] + k (V_eff - V_REF q[n]): V_REF ones/N plus the
-    state's change over k N. The state v is vo - vcm read `before` seconds
-    ahead of p1's fall in the clock of each decision (the decision itself is
-    sampled at the next rising clk edge), and once more after the last one.
-    V_REF and V_in come from the table's source columns. The leak through
-    the amplifier's finite gain is left out (about 0.01 mV at 80 dB).
-    Returns (ones, V_eff - V_in in volts)."""
+def mean_input(table, vdd, first, count, k=0.25, before=3e-9):
+    """The mean effective input over `count` decisions from decision `first`
+    after rst_n rises (0 is the first), from the loop equation v[n+1] = v[n]
+    + k (V_eff - V_REF q[n]): V_REF ones/N plus the state's change over k N.
+    The state v is vo - vcm read `before` seconds ahead of p1's fall in the
+    clock of each decision (the decision itself is sampled at the next rising
+    clk edge), and once more after the last one. V_REF and V_in come from the
+    table's source columns. The leak through the amplifier's finite gain is
+    left out (about 0.01 mV at 80 dB). Returns V_eff - V_in in volts."""
     if not 0 < k < 1:
         raise MeasureError(f"k must lie between 0 and 1, not {k}")
     time = column(table, "time")
-    ones_counted = ones(table, vdd, count, discard)
+    counted = ones(table, vdd, count, first)
     released = crossings(time, column(table, "v(rst_n)"), vdd / 2)[-1]
     edges = [edge for edge in crossings(time, column(table, "v(clk)"), vdd / 2) if edge > released]
-    first, last = edges[discard], edges[discard + count - 1]
+    start_edge, last = edges[first], edges[first + count - 1]
     period = edges[1] - edges[0]
     falls = crossings(time, column(table, "v(xdut.p1)"), vdd / 2, rising=False)
-    start = [fall for fall in falls if first - period < fall < first]
+    start = [fall for fall in falls if start_edge - period < fall < start_edge]
     end = [fall for fall in falls if last < fall < last + period]
     if len(start) != 1 or len(end) != 1:
-        raise MeasureError("p1 does not fall once in the clock of the first counted decision and once after the last")
+        raise MeasureError("p1 does not fall once in the clock of the first decision and once after the last")
     vo, vcm = column(table, "v(xdut.vo)"), column(table, "v(vcm)")
 
     def state(fall):
         return value_at(time, vo, fall - before) - value_at(time, vcm, fall - before)
 
     v_ref, v_in = column(table, "v(vref_s)")[0], column(table, "v(vin_s)")[0]
-    return ones_counted, v_ref * ones_counted / count + (state(*end) - state(*start)) / (k * count) - v_in
+    return v_ref * counted / count + (state(*end) - state(*start)) / (k * count) - v_in
+
+
+def modulator(table, vdd, count=128, discard=2, k=0.25):
+    """mod_quiet's and mod_ripple's figures: the ones among the `count`
+    counted decisions, and the mean effective input less V_in over the
+    WINDOW decisions that follow them after one more, which the decks run at
+    tight tolerances. Returns (ones, V_eff - V_in in volts)."""
+    return ones(table, vdd, count, discard), mean_input(table, vdd, discard + count + 1, WINDOW, k)
 
 
 def settle(table, vdd, tol=1e-3, min_step=0.1, vo="v(vo)", p2="v(p2)", p2d="v(p2d)"):
@@ -211,7 +234,7 @@ def main(argv=None):
         if args.what == "ones":
             print(f"ones = {ones(table, args.vdd, args.count, args.discard)}")
         elif args.what == "modulator":
-            counted, error = mean_input(table, args.vdd, count=args.count, discard=args.discard)
+            counted, error = modulator(table, args.vdd, args.count, args.discard)
             print(f"ones = {counted}")
             print(f"veff_mv = {error * 1e3:.4f}")
         else:

@@ -1,7 +1,9 @@
 """Known answers for scripts/long_setting.py on run folders made here from the
 ideal loop and from exponential integrator steps."""
+import os
 import pathlib
 import shutil
+import subprocess
 import sys
 
 import pytest
@@ -98,3 +100,24 @@ def test_the_supply_is_the_last_param(tmp_path):
     run = run_folder(tmp_path, "ss_cold_accurate_0", lambda run: None)
     (run / "run.sp").write_text(".param vdd=1.8\n* deck\n.param vdd=1.62\n")
     assert long_setting.vdd_of(run) == 1.62
+
+
+def test_elapsed_runs_from_the_log_s_birth_not_from_the_queue(tmp_path):
+    # signoff writes run.log.cmd for every run at once; a queued run starts later
+    run = run_folder(tmp_path, "tt_accurate_0.0", lambda run: None)
+    born = int(subprocess.run(["stat", "-c", "%W", str(run / "run.log")], capture_output=True, text=True).stdout)
+    if born <= 0:
+        # a file system without birth times: the figure is shown as unknown
+        assert long_setting.elapsed(run) is None
+        return
+    os.utime(run / "run.log.cmd", (born - 1000, born - 1000))
+    os.utime(run / "run.log", (born + 30, born + 30))
+    assert long_setting.elapsed(run) == pytest.approx(30, abs=1)
+    assert long_setting.shown_seconds(long_setting.elapsed(run)) == "30 s"
+
+
+def test_elapsed_of_a_run_without_its_log_is_unknown(tmp_path):
+    run = run_folder(tmp_path, "tt_accurate_0.0", lambda run: None)
+    (run / "run.log").unlink()
+    assert long_setting.elapsed(run) is None
+    assert long_setting.shown_seconds(None) == "unknown"

@@ -161,6 +161,9 @@ def test_garbled_and_missing_inputs_fail(tmp_path):
     backwards = write(tmp_path / "back.txt", ["time", "v(q)"], [(0, 0), (2, 0), (1, 0)])
     with pytest.raises(measure.MeasureError, match="does not rise"):
         measure.read_table(backwards)
+    # a time printed twice (two points at a breakpoint) keeps the later row
+    twice = write(tmp_path / "twice.txt", ["time", "v(q)"], [(0, 0), (1, 0.2), (1, 0.7), (2, 0)])
+    assert measure.read_table(twice) == {"time": [0, 1, 2], "v(q)": [0, 0.7, 0]}
     nocol = write(tmp_path / "nocol.txt", ["time", "v(clk)"], [(0, 0), (1, 0), (2, 0)])
     with pytest.raises(measure.MeasureError, match="no column"):
         measure.ones(measure.read_table(nocol), VDD)
@@ -176,14 +179,17 @@ def test_command_exits_non_zero_on_failure(tmp_path):
     assert done.returncode == 0 and done.stdout.strip() == "ones = 43"
 
 
-def loop_table(path, v_in, v_ref=1.2, k=0.25, v_os=0.0, clocks=140, release_clock=3, vcm=0.9, delay=60e-9):
+def loop_table(path, v_in, v_ref=1.2, k=0.25, v_os=0.0, clocks=150, release_clock=3, vcm=0.9, delay=60e-9,
+               late=(None, 0.0)):
     """The modulator's table from the ideal loop v[n+1] = v[n] + k (V_in + V_os - V_REF q[n]),
     q[n] = v[n] > 0: vo - vcm holds v[n] through phase 1 of clock n, q changes D after the
-    falling clk edge, p1 falls D after it."""
+    falling clk edge, p1 falls D after it. late = (clock, V_os) changes the offset from that
+    clock on."""
     v, q = [0.0], []
     for n in range(clocks):
+        offset = late[1] if late[0] is not None and n >= late[0] else v_os
         q.append(int(v[n] > 0) if n >= release_clock else 0)
-        v.append(v[n] + k * (v_in + v_os - v_ref * q[n]) if n >= release_clock else 0.0)
+        v.append(v[n] + k * (v_in + offset - v_ref * q[n]) if n >= release_clock else 0.0)
     rows, step = [], 1e-9
     for m in range(int(clocks * T / step)):
         t = m * step
@@ -200,13 +206,30 @@ def loop_table(path, v_in, v_ref=1.2, k=0.25, v_os=0.0, clocks=140, release_cloc
 @pytest.mark.parametrize("v_os_mv", [+0.37, -0.21])
 def test_mean_input_finds_the_loop_s_offset_below_a_count(tmp_path, v_os_mv):
     # a count of 128 resolves 9.4 mV; the state term brings the offset back
-    # to its sign and size
+    # to its sign and size, over the counted decisions and over the window
     table = measure.read_table(loop_table(tmp_path / "m.txt", 0.45, v_os=v_os_mv * 1e-3))
-    counted, error = measure.mean_input(table, VDD)
+    assert measure.mean_input(table, VDD, 2, 128) == pytest.approx(v_os_mv * 1e-3, abs=1e-9)
+    counted, error = measure.modulator(table, VDD)
     assert counted == 48
     assert error == pytest.approx(v_os_mv * 1e-3, abs=1e-9)
     # the state term read with twice the step gives half of it, not the offset
-    assert measure.mean_input(table, VDD, k=0.5)[1] != pytest.approx(v_os_mv * 1e-3, abs=0.05e-3)
+    assert measure.modulator(table, VDD, k=0.5)[1] != pytest.approx(v_os_mv * 1e-3, abs=0.05e-3)
+
+
+@pytest.mark.parametrize("clock, in_window", [(133, True), (134, True), (135, False), (141, False), (142, False)])
+def test_the_window_is_clocks_134_to_141(tmp_path, clock, in_window):
+    # counted decisions are clocks 5 to 132 (reset released in clock 3, two
+    # dropped), one clock more, then the window of eight; an offset that
+    # changes from `clock` on moves the whole window, part of it, or none
+    table = measure.read_table(loop_table(tmp_path / "m.txt", 0.45, v_os=0.2e-3, late=(clock, -0.3e-3)))
+    counted, error = measure.modulator(table, VDD)
+    assert counted == 48
+    if in_window:
+        assert error == pytest.approx(-0.3e-3, abs=1e-9)
+    elif clock < 142:
+        assert -0.3e-3 + 1e-6 < error < 0.2e-3 - 1e-6
+    else:
+        assert error == pytest.approx(0.2e-3, abs=1e-9)
 
 
 def test_mean_input_refuses_a_table_without_the_state(tmp_path):
@@ -216,9 +239,15 @@ def test_mean_input_refuses_a_table_without_the_state(tmp_path):
     keep = [k for k, name in enumerate(names) if name != "v(xdut.vo)"]
     path.write_text("\n".join(" ".join(line.split()[k] for k in keep) for line in lines) + "\n")
     with pytest.raises(measure.MeasureError, match="no column v\\(xdut.vo\\)"):
-        measure.mean_input(measure.read_table(path), VDD)
+        measure.modulator(measure.read_table(path), VDD)
     with pytest.raises(measure.MeasureError, match="k must"):
-        measure.mean_input(measure.read_table(loop_table(tmp_path / "n.txt", 0.45)), VDD, k=0)
+        measure.modulator(measure.read_table(loop_table(tmp_path / "n.txt", 0.45)), VDD, k=0)
+
+
+def test_a_table_that_ends_before_the_window_fails(tmp_path):
+    table = measure.read_table(loop_table(tmp_path / "m.txt", 0.45, clocks=140))
+    with pytest.raises(measure.MeasureError, match="fewer than"):
+        measure.modulator(table, VDD)
 
 
 def test_modulator_command_prints_both_figures(tmp_path):
