@@ -149,23 +149,26 @@ model-window-setting: setup gds
 # longer than signoff's 30 min time-out, so the configurations are read
 # through copies in build/long-setting/config that add patience = 4.
 # Each entry: configuration, bench, corners, figure, cores, further options.
+# One group can be rerun alone (make long-setting LONG_RUNS=...): the others'
+# verdicts stay in the record.
 LONG_RUNS = inuso:mod_ripple:tt,ss_cold,ss_hot,ff_hot:modulator:4: \
   inuso:mod_quiet:tt:modulator:1: \
   inuso_cross:mod_quiet:sf_cold:modulator:1:--at=vin=1.05 \
   inuso:int_step:tt,ss_cold,ss_hot,ff_hot:settle:2:
 long-setting: setup gds
 	@mkdir -p doc/results build/long-setting/config
-	@rm -f build/long-setting/*.verdict; for config in inuso inuso_cross; do \
+	@for config in inuso inuso_cross; do \
 	  printf '%s\n' "# written by make long-setting" "include = \"signoff/$$config.toml\"" "patience = 4" \
 	    > build/long-setting/config/$$config.toml; done; \
 	pids=; for run in $(LONG_RUNS); do \
-	  IFS=: read config bench corners what jobs extra <<< "$$run"; out=build/long-setting/$$config-$$bench; \
+	  IFS=: read config bench corners what jobs extra <<< "$$run"; out=build/long-setting/$$config-$$bench; rm -f $$out.verdict; \
 	  { signoff sim build/long-setting/config/$$config.toml $$bench --corner $$corners $$extra --at accurate=0,1 -j $$jobs \
 	      --out $$out > $$out.txt 2>&1; status=$$?; \
 	    echo "== $$config $$bench $$extra (signoff sim exit $$status)"; \
 	    $(PY) scripts/long_setting.py $$what $$out/spec/$$bench || status=1; exit $$status; } > $$out.verdict 2>&1 & \
 	  pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for verdict in build/long-setting/*.verdict; do tail -n 1 $$verdict | grep -q '^setting agrees' || status=1; done; \
 	{ echo "Written by make long-setting: signoff sim --at accurate=0,1, then scripts/long_setting.py; nominal models, the core extracted."; \
 	  cat build/long-setting/*.verdict; echo "exit $$status"; } > doc/results/long_setting.txt; \
 	cat doc/results/long_setting.txt; exit $$status
