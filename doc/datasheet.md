@@ -167,18 +167,19 @@ The reference SAR that cal_mc and the logic bench use runs on the same
 equation.
 
 The model bench judges the model twice against two transistor runs of
-inuso_mod (extracted core) at each corner, normal mode at V_in = 0.45 V and
-calibration mode with swap raised after 64 counted decisions. The count of
-the 128 counted clocks (row model_match) comes from the run's first part,
-at mod_quiet's 2 ns step and default tolerances. The mean effective input,
+inuso_mod (extracted core) at each corner. The normal-mode run at V_in =
+0.45 V counts 128 clocks (row model_match) at a 2 ns step and default
+tolerances after three reset clocks and two discarded ones, then goes on
+for an 8-clock window at reltol 3e-4 and chgtol 1e-15. The calibration-mode
+run is short: the same reset, its window from clock 16, swap rising at the
+window and falling after four of its clocks. The mean effective input,
 V_REF·ones/n plus the integrator's drift over the window divided by k·n, is
-read over an 8-clock window after the counted clocks, where the run goes on
-at reltol 3e-4 and chgtol 1e-15 and, in calibration mode, swap falls after
-four clocks; the model runs the same schedule without noise (rows
-veff_error and cal_veff_error, ±0.1 mV). The window's setting agrees with
-0.1 ns and reltol 1e-4 throughout within 0.007 mV (normal) and 0.014 mV
-(calibration) at ff_hot and 0.004 and 0.005 mV at ss_cold (make
-model-window-setting, doc/results/model_window_setting.txt).
+read over each window; the model runs the same schedules without noise
+(rows veff_error and cal_veff_error, ±0.1 mV). Both windows' setting agrees
+with 0.1 ns and reltol 1e-4 throughout within 0.011 mV at every corner
+(normal 0.003 to 0.011 mV, calibration 0.001 to 0.011 mV; make
+model-window-setting on the short runs of both modes, extracted core,
+doc/results/model_window_setting.txt).
 
 ## Results
 

@@ -339,6 +339,39 @@ and chgtol 1e-16 within 0.55 ns at every corner (make long-setting:
 27.75, 32.75, 34.39 and 27.93 ns at tt, ss_cold, ss_hot and ff_hot); the
 seven-clock bench read 27.8, 32.8, 34.5 and 28.3 ns.
 
+**The counted clocks' mean effective input needs tight tolerances**
+(mod_quiet, mod_ripple; the CPU budget). The mean over the 128 counted
+clocks carries each clock's integration error in the integrator's end
+state: against all 136 clocks at 0.1 ns and reltol 1e-4 (make
+long-setting), 5 ns at reltol 1e-3 read it 0.155 mV low in mod_quiet at
+tt and 0.254 and 0.124 mV low in mod_ripple at ff_hot and tt, with the
+count equal everywhere. Scratch runs of mod_quiet at tt (its deck, one
+thread each, not committed) against the accurate 0.154 mV: 2 ns at reltol
+1e-3 (the earlier setting) −0.094 mV off at 199 CPU-s; 5 ns at chgtol
+1e-15 −0.143; reltol 3e-4 +0.091 at 392 CPU-s; reltol 5e-4 and chgtol
+1e-15 with KLU +0.016 at 385; reltol 3e-4 and chgtol 1e-15 +0.008 at 567
+(498 with KLU, 488 at 10 ns). Fix: as in the model bench (R25), the
+counted clocks run at 5 ns and reltol 1e-3 for the count, and veff_mv is
+read over an 8-clock window after them at reltol 3e-4 and chgtol 1e-15;
+KLU for both (100 against 124 CPU-s at the loose setting). An earlier 5 ns
+step lost the integrator at ss_cold in the model deck (above); mod_ripple
+at 5 ns counts 48 at ss_cold as the accurate run does.
+
+**Queued runs counted as running** (.ci/run, make long-setting). signoff
+writes every run's run.log.cmd when it lays the runs out, so the seconds
+from it to run.log's last write include the wait in the queue: a 5 ns
+mod_quiet run queued behind its accurate run read 2692 s for 128 s of
+work. Fix: both count from run.log's birth, when ngspice starts; a file
+system without birth times shows the figure as unknown. The by-bench
+deck figures of earlier CI runs include such waits; their totals (from
+the shell's `times`) do not.
+
+**Two points at one printed time** (scripts/measure.py; mod_quiet, tt, a
+scratch run at reltol 5e-4). At a breakpoint ngspice wrote two points less
+than 1e-13 s apart, which wrdata prints at one time, and read_table refused
+the table as not rising. Fix: the later point of a repeated time stands;
+a time that falls still fails.
+
 **Reset released on the rising clk edge** (int_step, tt). Released there,
 as the calibration logic does, the sum switch closed inside the first phase
 2 and the first step was partial. Fix for the bench: int_step releases
@@ -504,12 +537,16 @@ window from clock 16, 13 clocks after reset, swap rising at the window and
 falling after four of its clocks), the run that make model-window-setting
 holds against 0.1 ns and reltol 1e-4; normal mode keeps its 128 counted
 clocks. cal_veff_transistor moved by −0.001 to −0.002 mV at tt, ss_hot and
-ff_hot, and by +0.031 mV at ss_cold, from −0.063 to −0.032 mV: the accurate
-short run there reads −0.035 mV (model-window-setting), so the long run's
-window at ss_cold was the one that was 0.027 mV off. veff_error moved by at
-most 0.007 mV (cal_mc's new setting changes the model's parameters).
-Figures: signoff sim of the model bench at the four corners (extracted
-core), against the clean-clone CI at e4d8d32.
+ff_hot, and by +0.031 mV at ss_cold, from −0.063 to −0.032 mV, beyond the
+0.02 mV that the change was to hold. The long run was the one off: at
+ss_cold its window read −0.067 mV at the bench's setting and −0.035 mV with
+all 142 clocks at 0.1 ns and reltol 1e-4 (one scratch run of the model
+deck, 2330 CPU-s, not committed), the same as the accurate short run
+(−0.035 mV, make model-window-setting): the 2 ns, reltol 1e-3 span before
+the window left 0.031 mV in it. veff_error moved by at most 0.007 mV
+(cal_mc's new setting changes the model's parameters). Figures: signoff
+sim of the model bench at the four corners (extracted core), against the
+clean-clone CI at e4d8d32.
 
 **One clock without a step in a model run** (model, ff_hot, calibration
 mode, extracted core). In the 2 ns, default-tolerance part of the
@@ -523,7 +560,8 @@ and runs of 16 clocks at 2 ns and 0.1 ns show the latch's storage node
 dipping 40 mV at p1's falling edge, far from its inverter's threshold: an
 event of the loose integration, not of the circuit (scratch decks, not
 committed). Not fixed: the rows read the window at tight tolerances, and
-the count row model_match, which the 2 ns span feeds, is met.
+the count row model_match, which the 2 ns span feeds, is met. The calibration
+mode now runs 16 clocks (above) and prints no count.
 
 **Noise is an upper estimate.** The .noise run holds the amplifier in unity
 feedback with only the comparator's input as its load, so its white noise
