@@ -9,8 +9,10 @@ VSUP vsup 0 {vdd}
 .include mod_bench.inc
 * steps of 5 ns at loose tolerances for the counted clocks: the count agrees
 * with the accurate setting, their mean effective input not (up to 0.25 mV
-* off); the window after them at tight tolerances (make long-setting)
-.param sim_tmax={accurate ? 0.1n : 5n}
+* off); the window after them at tight tolerances (make long-setting);
+* count_tmax: the crossing's configuration sets its own
+.param count_tmax=5n
+.param sim_tmax={accurate ? 0.1n : count_tmax}
 .include mod_normal.inc
 * the window: clocks 134 to 141, after the counted 5 to 132 and one more
 VTIGHT window 0 PWL(0 0 {134/fclk} 0 {134/fclk+1n} 1)

@@ -85,15 +85,15 @@ fixed-seed samples at each corner.
 
 cal_mc's found codes span −5 to +5 and none saturates; the residual is a
 model figure on each sample's transistor-measured trim table, capacitors and
-normal- and calibration-mode steps, read after two settling clocks at a
+normal- and calibration-mode steps, read after one settling clock at a
 setting held within 0.03 mV of a long accurate run of the same sample at
 every corner (doc/results/cal_mc_setting.txt). The half count centres the
 residual: its mean is −0.04 to +0.05 mV at each corner. The trim step on
 the loop (trim_sign's figure) reaches 0.608 mV at ss_hot and 0.611 mV at
 ff_hot, above the 0.6 mV at 85 C that the architecture's Blocks table gives
-the trim DAC (signoff/pending); the residual budget carries 0.61. In
-calibration mode the model bench counts 64 ones on the transistors and on
-the model at every corner. The logic's figures come from its own benches
+the trim DAC (signoff/pending); the residual budget carries 0.61. The
+model bench's calibration-mode transistor run is 16 clocks long, for its
+window alone; it prints no count. The logic's figures come from its own benches
 (no transistor corner; the slack at ss_n40C_1v60 and ff_n40C_1v95 of
 sky130_fd_sc_hd). signoff/inuso.toml's two faults are caught: the SAR with
 its half count dropped by cal_logic's +3.3 mV case (9 failed checks), and
@@ -151,7 +151,7 @@ OPEN means that what failed is listed in signoff/pending.
     make trim-gap-check               # the own check of the trim DAC's planted fault
     make signoff                      # the whole sign-off of the modulator
     make review review-corners review-ron   # the design-review benches, into doc/results/
-    make crossings ripple-sweep cal-steps cal-mc-setting model-window-setting   # longer runs, into doc/results/
+    make crossings ripple-sweep cal-steps cal-mc-setting model-window-setting long-setting   # longer runs, into doc/results/
     make count-curve datasheet-plots model-plots   # the datasheet's runs and plots
     make plot                         # doc/plots/mod_quiet_tt.png
 

@@ -176,8 +176,8 @@ window and falling after four of its clocks. The mean effective input,
 V_REF·ones/n plus the integrator's drift over the window divided by k·n, is
 read over each window; the model runs the same schedules without noise
 (rows veff_error and cal_veff_error, ±0.1 mV). Both windows' setting agrees
-with 0.1 ns and reltol 1e-4 throughout within 0.011 mV at every corner
-(normal 0.003 to 0.011 mV, calibration 0.001 to 0.011 mV; make
+with 0.1 ns and reltol 1e-4 throughout within 0.013 mV at every corner
+(normal 0.003 to 0.013 mV, calibration 0.000 to 0.011 mV; make
 model-window-setting on the short runs of both modes, extracted core,
 doc/results/model_window_setting.txt).
 
@@ -217,15 +217,14 @@ fixed-seed samples at each corner.
 Notes on these figures:
 
 - The model bench compares the model with two transistor runs of
-  inuso_mod at each corner (extracted core). The counts agree in both
-  modes (48 and 64 ones). The rows veff_error and cal_veff_error read the
+  inuso_mod at each corner (extracted core). The counts agree (48 ones). The rows veff_error and cal_veff_error read the
   8-clock window after the counted clocks (see Model). The mean effective
   input of the 128 counted clocks, at the count's looser setting, differs
   from the model's by 0.01 to 0.13 mV in normal mode and 0.01 to 0.16 mV in
   calibration mode; it judges nothing.
 - cal_mc's residual applies the model's SAR to each sample's own trim table,
   capacitors and normal- and calibration-mode steps, all measured on the
-  transistor loop with the extracted core after two settling clocks
+  transistor loop with the extracted core after one settling clock
   (doc/results/cal_mc_setting.txt holds the check against a long accurate
   run of the same sample). The found codes span −5 to +5, and none
   saturates. The residual's mean is −0.04 to +0.05 mV at each corner.
@@ -271,7 +270,7 @@ margin. The reset loop (not drawn) has 68.1° at 55.9 MHz.
 *int_step at tt and ss_hot, extracted, run folder build/plots/int_step.* vo
 is shown against its value as p2 falls, with the 0.1 % band of the 0.3 V
 step. The slowest case, the step up at ss_hot, enters the band for good after
-34.5 ns.
+34.4 ns (one reset clock and the state set by .ic, the bench's setting).
 
 ![residual and offset](plots/cal_mc.png)
 

@@ -357,6 +357,18 @@ KLU for both (100 against 124 CPU-s at the loose setting). An earlier 5 ns
 step lost the integrator at ss_cold in the model deck (above); mod_ripple
 at 5 ns counts 48 at ss_cold as the accurate run does.
 
+**The crossing's count sits on a boundary** (mod_quiet, sf_cold, V_in =
+1.05 V, extracted core; the CPU budget). make long-setting with the 5 ns
+count failed there: 111 ones against the accurate run's 112. 1.05 V is 7/8
+of V_REF, so the count moves with the integrator's state at the ends of
+the counted span: 112 at 2 ns, 113 at 3 ns, 111 at 5 ns (signoff sim of the
+crossing's mod_quiet, one run each), while the window's mean effective
+input read −0.009, −0.010 and −0.013 mV against the accurate −0.024 mV.
+Fix: the crossing keeps the 2 ns count that it had before (count_tmax in
+signoff/inuso_cross.toml), whose count equals the accurate run's; that
+equality is where the boundary fell, not margin. The row's 110 to 114
+holds at every step tried.
+
 **Queued runs counted as running** (.ci/run, make long-setting). signoff
 writes every run's run.log.cmd when it lays the runs out, so the seconds
 from it to run.log's last write include the wait in the queue: a 5 ns
@@ -526,8 +538,9 @@ cal_mc's tight tolerances (reltol 3e-4, chgtol 1e-15), and the model runs
 the same schedule without noise; the rows veff_error and cal_veff_error
 compare the two windows' mean effective inputs. make model-window-setting
 holds the window against 0.1 ns and reltol 1e-4 throughout (short runs,
-window from clock 16): 0.007 mV (normal) and 0.014 mV (calibration) at
-ff_hot, 0.004 and 0.005 mV at ss_cold. The 128-clock run keeps the count.
+window from clock 16, KLU): 0.003 to 0.013 mV (normal) and 0.000 to
+0.011 mV (calibration) over the four corners. The 128-clock run keeps the
+count.
 
 **The calibration mode's long run fed one row** (model, every corner,
 extracted core; R25, the CPU budget). The 134 clocks of the calibration
