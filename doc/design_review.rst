@@ -75,12 +75,12 @@ budget fails with margin left elsewhere, low where only a figure moves.
        ss_hot, 0.587 ff_hot; 0.599 at fs, 85 C, 1.62 V in the
        crossings), worst DNL 0.011 step. The 85 C step judged on the loop
        (cal_mc's trim_sign figure, +15 against 0 on the transistor
-       integrator): 0.594 to 0.608 mV at ss_hot and 0.595 to 0.611 mV at
+       integrator): 0.594 to 0.608 mV at ss_hot and 0.594 to 0.610 mV at
        ff_hot over 40 samples, above the Blocks table's 0.6 mV by up to 2 %
        (signoff/pending), inside the residual budget's s_max of 0.61 mV
        only at its edge. Gain ≥ 77.5 dB (amp_gain, every corner). cal_mc,
-       worst of 40: residual 0.258 mV tt, 0.277 ss_cold, 0.341 ss_hot,
-       0.352 ff_hot (≤ 1.2 mV): met.
+       worst of 40: residual 0.259 mV tt, 0.274 ss_cold, 0.343 ss_hot,
+       0.362 ff_hot (≤ 1.2 mV) (whole sign-off, CI clean clone at 694e122): met.
    * - R5
      - Calibration mode never runs on transistors; a swapped decode or a
        mode-dependent charge would pass every row.
@@ -88,21 +88,24 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - cal_mc measures each sample's calibration-mode steps with swap 0
        and 1 on transistors, and the model uses them.
      - cal_mc runs each sample's calibration-mode pair with swap 0 and 1 on
-       the transistor loop (extracted core): halves_mv −0.59 to +0.45 mV over
+       the transistor loop (extracted core): halves_mv −0.61 to +0.44 mV over
        the 160 samples, the C_sa against C_sb mismatch that the swap
-       cancels; mode_diff −0.003 to +0.063 mV. sw_ron's decode checks that
+       cancels; mode_diff +0.004 to +0.078 mV (whole sign-off, CI clean clone at 694e122). sw_ron's decode checks that
        the half that swap names takes vref (0 errors). The model bench runs
-       128 counted clocks in calibration mode with swap raised after 64, on
-       the transistors (extracted core) and on the model: 64 ones on both
-       at every corner (model bench, whole sign-off).
+       the calibration mode on the transistors (extracted core) and on the
+       model, swap rising at its settled window and falling after four of
+       its clocks: cal_veff_error −0.003 to +0.001 mV (R21). Until the
+       calibration mode's run was cut to 16 clocks for the CPU budget
+       (R25), it counted 64 ones on both at every corner.
    * - R6
      - The DAC's edge kicks sum by 0.58 V and vo 0.47 V the wrong way, so
        vo travels 0.8 V; settling takes 80 ns or more at ss_hot.
      - high
      - Slew ≥ 40 V/µs and β·UGB ≥ 25 MHz at ss_hot (tail 50 µA, stage 2
        100 µA).
-     - int_step (extracted core): worst 34.5 ns (ss_hot); 27.8 tt, 32.8
-       ss_cold, 28.3 ff_hot (91.85 ns at ff_hot before the clock
+     - int_step (extracted core, one reset clock since the CPU budget's
+       work): worst 34.4 ns (ss_hot); 27.8 tt, 32.8
+       ss_cold, 27.9 ff_hot (whole sign-off, CI clean clone at 694e122) (91.85 ns at ff_hot before the clock
        generator's ramp sources took a filtered vbn: design notes);
        38.4 ns (42.5 ns at fs, 85 C, the worst crossing) at sf, −40 C, 1.62 V in the crossings; ≤ 80 ns
        everywhere.
@@ -114,7 +117,7 @@ budget fails with margin left elsewhere, low where only a figure moves.
        −40 C.
      - trim_table at ss_cold (extracted core): reach −7.76 to +7.24 mV;
        −7.64 to +7.15 at sf, −40 C (crossings); ≥ ±6.5 mV. cal_mc: worst
-       offset before calibration 2.74 mV (ff_hot), σ 0.92 mV at each corner
+       offset before calibration 2.76 mV (ff_hot), σ 0.92 to 0.93 mV at each corner
        over the 40 samples (loop offset at code 0, capacitor halves
        included), found codes −5 to +5, none saturated.
    * - R8
@@ -146,7 +149,9 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - medium
      - The model bench also prints veff_error_mv.
      - model bench in the whole sign-off (extracted core): count_error 0
-       at every corner in both modes. The effective-input errors of the
+       at every corner, in both modes until the calibration mode's run was
+       cut to 16 clocks (R25), in normal mode since (CI clean clone at
+       694e122). The effective-input errors of the
        128-clock runs, at the count's looser setting, read up to 0.20 and
        0.24 mV at ff_hot; they became rows on a settled window (R21, R25).
    * - R12
@@ -165,13 +170,16 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - medium
      - A cheaper setting only where it agrees within 0.03 mV at all four
        corners; at most 60 CPU-s a run; cal_steps leaves CI.
-     - The chosen setting (tmax 5 ns, trap, reltol 3e-4 and chgtol 1e-15
-       throughout, two settling clocks, nine clocks a run since R19) agrees
-       with 0.1 ns, reltol 1e-4 and 20 settling clocks within 0.017 mV at
-       all four corners, nominal and on two mismatch samples (``make
-       cal-mc-setting``, doc/results/cal_mc_setting.txt). CPU: 31 to 38
-       CPU-s a run in the mean at each corner in the whole sign-off, eight
-       runs at once (≤ 60). cal_steps left CI (``make cal-steps``).
+     - The chosen setting (tmax 5 ns, trap, KLU; the reset clock at reltol
+       3e-4 and chgtol 1e-14, then reltol 3e-4 and chgtol 1e-15; one
+       settling clock, eight clocks after reset) agrees with 0.1 ns,
+       reltol 1e-4 and 20 settling clocks within 0.020 mV at all four
+       corners, nominal and on two mismatch samples (``make
+       cal-mc-setting``, doc/results/cal_mc_setting.txt). CPU: 27.3 and
+       27.5 CPU-s a run in the mean in two whole sign-offs (CI clean clone
+       at 694e122, eight runs at once; ≤ 60), against 24.7 and 23.0 at
+       df817ed on the same machine. cal_steps left CI (``make
+       cal-steps``).
    * - R14
      - The model-moving fault on the residual row would rerun cal_mc 160
        times.
@@ -191,7 +199,7 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - low
      - residual_mv is a magnitude; residual_signed_mv is printed beside it.
      - residual_mv is a magnitude, residual_signed_mv is printed beside
-       it: −0.352 to +0.277 mV over the 160 samples; the residual row is
+       it: −0.362 to +0.274 mV over the 160 samples (whole sign-off, CI clean clone at 694e122); the residual row is
        met on the magnitude.
    * - R16
      - The mirror-diode fault raises the phase margin, so amp_loop passes
@@ -233,7 +241,7 @@ budget fails with margin left elsewhere, low where only a figure moves.
        mode difference is fixed at its cause (see below).
      - cal_mc computes each sample's residual from its normal-mode step at
        the found code; row mode_diff (calibration less normal mode, each of
-       40 samples, within ±0.1 mV): −0.003 to +0.063 mV, met. cal_steps
+       40 samples, within ±0.1 mV): +0.004 to +0.078 mV (whole sign-off, CI clean clone at 694e122), met. cal_steps
        without mismatch: +0.023 mV tt, +0.011 ss_cold, +0.034 ss_hot, +0.044 ff_hot.
 
    * - S3
@@ -257,28 +265,32 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - high
      - The half count of R23.
      - See R23. cal_mc's residual_signed_mv, range of 40 (whole sign-off,
-       model on transistor-measured samples, extracted core): −0.258 to +0.244 mV tt, −0.191 to +0.277 ss_cold, −0.341 to
-       +0.245 ss_hot, −0.352 to +0.249 ff_hot; worst |residual| 0.352 mV
-       (≤ 1.2 mV), mean −0.04 to +0.05 mV at each corner.
+       model on transistor-measured samples, extracted core; CI clean
+       clone at 694e122): −0.259 to +0.239 mV tt, −0.195 to +0.274
+       ss_cold, −0.343 to +0.245 ss_hot, −0.362 to +0.188 ff_hot; worst
+       |residual| 0.362 mV (≤ 1.2 mV), mean −0.06 to +0.06 mV at each
+       corner.
    * - R19
      - cal_mc reads its step pairs in the first clocks after reset, before
        the bias line and the trim reference settle: at ss_cold the
        normal-mode error reads 0.02 to 0.10 mV high and mode_diff −0.04 to
        −0.09 mV where the settled loop reads about +0.01 mV.
      - medium
-     - Two settling clocks before the measured pairs, the transient tight
-       from the start (a loose reset and settling span moved ff_hot's
-       first pair by 0.05 to 0.06 mV on mismatch samples: design notes).
+     - Settling clocks before the measured pairs (two, then one once the
+       schedule put a step of the other sign before each pair: design
+       notes), the transient tight after the reset clock (a loose reset
+       and settling span moved ff_hot's first pair by 0.05 to 0.06 mV on
+       mismatch samples: design notes).
      - ``make cal-mc-setting`` (doc/results/cal_mc_setting.txt, extracted
        core): the chosen setting and clocks against 0.1 ns, reltol 1e-4 and
        20 settling clocks of the same sample, at all four corners, nominal
-       and on mismatch samples 1 and 2: worst difference 0.017 mV (the
-       halves, ff_hot, nominal) (≤ 0.03 mV). The reference's pairs settle
-       from clock 3 (ss_cold: +0.003 mV in clock 1, −0.045 to −0.046 mV
-       from clock 3 to 21). mode_diff in the
-       whole sign-off: +0.012 to +0.035 mV tt, −0.003 to +0.015 ss_cold, +0.025 to
-       +0.042 ss_hot, +0.029 to +0.063 ff_hot (within ±0.1 mV). cal_mc's cost: 37.0 CPU-s a run against 27.2 before the settled pairs (tt, eight
-       runs at once, same machine): over the budget (signoff/pending).
+       and on mismatch samples 1 and 2, one settling clock: worst
+       difference 0.020 mV (calibration mode, ff_hot, a mismatch sample)
+       (≤ 0.03 mV). At ss_cold the reference's pairs read −0.054 mV in
+       clock 2 and −0.046 to −0.048 mV from clock 4 to 14, the chosen
+       setting's first pair −0.050 mV. mode_diff (whole sign-off, CI clean clone at 694e122): +0.012 to
+       +0.034 mV tt, +0.004 to +0.024 ss_cold, +0.028 to +0.046 ss_hot,
+       +0.024 to +0.078 ff_hot (within ±0.1 mV). cal_mc's cost: R13.
    * - R20
      - The input pin draws a mean current from the source (about 108 nA at
        tt, V_in = 0.6 V): through 30 kΩ and 100 kΩ the mean effective input
@@ -296,8 +308,10 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - medium
      - Rows of the project's own, veff_error and cal_veff_error, within
        ±0.1 mV, from a settled window (R25).
-     - model bench in the whole sign-off (extracted core): veff_error
-       +0.007 mV tt, −0.000 ss_cold, −0.004 ss_hot, +0.005 ff_hot; cal_veff_error +0.003 mV tt, +0.033 ss_cold, +0.002 ss_hot, +0.003 ff_hot (within
+     - model bench (whole sign-off, CI clean clone at 694e122; extracted core): veff_error
+       +0.000 mV tt, −0.005 ss_cold, −0.002 ss_hot, −0.001 ff_hot;
+       cal_veff_error −0.000 mV tt, −0.003 ss_cold, +0.000 ss_hot, +0.001
+       ff_hot (within
        ±0.1 mV); model_match 0 at every corner: met.
    * - R22
      - No check sees the drawn core's placement: a pair row drawn AABBBBAA
@@ -328,9 +342,10 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - A row of the project's own on cal_mc's normal-mode charge term,
        within ±0.5 mV; identical local gates for both twins' bootstrap
        inputs.
-     - charge_normal (whole sign-off, switch network from its netlist):
-       +0.022 to +0.197 mV tt, −0.024 to +0.110 ss_cold, −0.032 to
-       +0.108 ss_hot, +0.101 to +0.307 ff_hot (within ±0.5 mV): met. The identical gates are not built (signoff/pending).
+     - charge_normal (whole sign-off, CI clean clone at 694e122; switch
+       network from its netlist): +0.026 to +0.198 mV tt, −0.026 to
+       +0.104 ss_cold, −0.030 to +0.108 ss_hot, +0.107 to +0.304 ff_hot
+       (within ±0.5 mV): met. The identical gates are not built (signoff/pending).
    * - R25
      - The effective-input rows cannot be met at the 128-clock run's
        setting, which moves V_eff by about 0.15 mV.
@@ -339,10 +354,10 @@ budget fails with margin left elsewhere, low where only a figure moves.
        setting; the 128-clock run keeps the count.
      - Eight clocks after the counted ones at reltol 3e-4, chgtol 1e-15;
        ``make model-window-setting`` (doc/results/model_window_setting.txt):
-       within 0.007 mV (normal) and 0.014 mV (calibration) of 0.1 ns and
-       reltol 1e-4 throughout at ff_hot, 0.004 and 0.005 mV at ss_cold.
-       The model bench's cost: 471 CPU-s at tt against 363 before the window
-       (same machine and load): over the budget (signoff/pending).
+       the calibration mode as a 16-clock run whose window starts at clock
+       16; each mode's window within 0.003 to 0.013 mV (normal) and 0.000
+       to 0.011 mV (calibration) of 0.1 ns and reltol 1e-4 throughout at
+       the four corners (≤ 0.03 mV). The model bench's cost: R28.
    * - R26
      - A centroid-only placement test passes the pair's bottom row drawn
        AABBBBAA like its top (both centroids coincide).
@@ -369,12 +384,14 @@ budget fails with margin left elsewhere, low where only a figure moves.
        machine is 47 min on 8 cores.
      - medium
      - A table of CPU time by bench and a no-growth budget.
-     - CI prints each bench's time (.ci/run): the clean clone's run at 39ad77b took
-       20.0 min on 8 threads and 149 CPU-min (cal_mc 91, model 27,
-       mod_ripple 16 min of one thread, int_step 6, mod_quiet 8, cal_flow
-       1.6); the longest single run 427 CPU-s (the model bench at tt). The no-growth
-       budget is not kept: cal_mc +36 % and the model bench +30 % against
-       474422a on the same machine (signoff/pending).
+     - CI prints each bench's time (.ci/run). Two clean-clone runs at
+       694e122 against two at df817ed on the same machine (8 threads):
+       6452 and 6457 CPU-s of signoff runs against 6981 and 6748, 15.5 and
+       15.4 min; cal_mc 4370 and 4405 against 3954 and 3676, the model
+       bench 895 and 856 against 1325 and 1364, mod_ripple 571 and 570
+       against 839 and 846, int_step 122 and 133 against 299 and 314; the
+       longest single run 238 CPU-s (a model bench corner). The no-growth
+       budget is kept (README's table, doc/attempts/cpu-budget.md).
 
 Calibration mode against normal mode
 ------------------------------------
@@ -403,7 +420,8 @@ We split the difference with steady step pairs (the loop of cal_steps, tt,
   unchanged. rp's charge then differs by 0.007 fC. cal_steps (``make
   cal-steps``, 0.1 ns steps, reltol 1e-4, extracted core, no mismatch):
   +0.023 mV tt, +0.011 ss_cold, +0.034 ss_hot, +0.044 ff_hot (doc/results/cal_steps.corners.txt). cal_mc's row mode_diff:
-  −0.003 to +0.063 mV over 160 samples (ss_cold's −0.003 to +0.015; −0.089
+  +0.004 to +0.078 mV over 160 samples (CI clean clone at 694e122;
+  ss_cold's +0.004 to +0.024; −0.089
   to −0.037 before cal_mc read settled pairs, R19).
 
 The split runs and the two attempts were scratch decks on cal_steps' loop at

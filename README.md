@@ -50,8 +50,8 @@ the SoC's logic makes on the clk edges.
 
 ## Results
 
-From `signoff run signoff/inuso.toml` in CI's clean-clone runs at 39ad77b and
-0d441e4, whose tables are identical (doc/results/signoff_inuso.table.md):
+From `signoff run signoff/inuso.toml` in CI's clean-clone run at 694e122
+(doc/results/signoff_inuso.table.md):
 inuso_core extracted from its layout, the other blocks from their netlists
 (signoff's table calls such a row "on the schematic", since those blocks have
 no layout). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, −40 C), ss_hot
@@ -62,21 +62,22 @@ fixed-seed samples at each corner.
 |---|---|---|---|---|---|---|
 | count_typ: ones in 128 clocks, V_in = 0.45 V, trim 0, quiet supply | 48 ± 2 at tt | 48 | – | – | – | mod_quiet |
 | count: the same with a 50 mV square on VDD, edges on the clk edges | 48 ± 2 | 48 | 48 | 48 | 48 | mod_ripple |
-| idd: supply current | ≤ 500 µA at tt | 195.9 µA | – | – | – | mod_quiet |
+| veff (printed): mean effective input less V_in over an 8-clock window after the counted clocks, with the square (tt: also quiet) | – | +0.029 (quiet +0.163) | −0.173 | −0.023 | +0.229 | mod_ripple, mod_quiet |
+| idd: supply current | ≤ 500 µA at tt | 195.7 µA | – | – | – | mod_quiet |
 | gain: amplifier DC gain | ≥ 62 dB | 80.7 | 77.5 | 78.2 | 81.2 | amp_gain |
 | pm: phase margin, phase-2 load | ≥ 55° | 73.7 | 66.7 | 87.0 | 87.9 | amp_loop |
 | psrr: from VDD, worst of DC to 1 kHz | ≥ 50 dB | 93.1 | 68.5 | 93.1 | 96.9 | amp_psrr |
-| settle: 0.3 V step to 0.1 %, worst of both directions | ≤ 80 ns | 27.8 | 32.8 | 34.5 | 28.3 | int_step |
-| residual: offset after calibration, worst of 40 | ≤ 1.2 mV | 0.258 | 0.277 | 0.341 | 0.352 | cal_mc |
-| residual, signed: range of 40 | – | −0.258 to +0.244 | −0.191 to +0.277 | −0.341 to +0.245 | −0.352 to +0.249 | cal_mc |
-| offset_before (stretch, printed): worst \|offset\| of 40 | – | 2.53 | 2.47 | 2.46 | 2.74 | cal_mc |
-| trim_sign (own row): integrator's trim step, +15 against 0, least of 40 | ≥ +0.25 mV per code | +0.540 | +0.476 | +0.594 | +0.595 | cal_mc |
-| mode_diff (own row): calibration less normal mode, range of 40 | within ±0.1 mV | +0.012 to +0.035 | −0.003 to +0.015 | +0.025 to +0.042 | +0.029 to +0.063 | cal_mc |
-| charge_normal (own row): normal-mode charge term, range of 40 | within ±0.5 mV | +0.022 to +0.197 | −0.024 to +0.110 | −0.032 to +0.108 | +0.101 to +0.307 | cal_mc |
+| settle: 0.3 V step to 0.1 %, worst of both directions | ≤ 80 ns | 27.8 | 32.8 | 34.4 | 27.9 | int_step |
+| residual: offset after calibration, worst of 40 | ≤ 1.2 mV | 0.259 | 0.274 | 0.343 | 0.362 | cal_mc |
+| residual, signed: range of 40 | – | −0.259 to +0.239 | −0.195 to +0.274 | −0.343 to +0.245 | −0.362 to +0.188 | cal_mc |
+| offset_before (stretch, printed): worst \|offset\| of 40 | – | 2.53 | 2.47 | 2.45 | 2.76 | cal_mc |
+| trim_sign (own row): integrator's trim step, +15 against 0, least of 40 | ≥ +0.25 mV per code | +0.540 | +0.474 | +0.594 | +0.594 | cal_mc |
+| mode_diff (own row): calibration less normal mode, range of 40 | within ±0.1 mV | +0.012 to +0.034 | +0.004 to +0.024 | +0.028 to +0.046 | +0.024 to +0.078 | cal_mc |
+| charge_normal (own row): normal-mode charge term, range of 40 | within ±0.5 mV | +0.026 to +0.198 | −0.026 to +0.104 | −0.030 to +0.108 | +0.107 to +0.304 | cal_mc |
 | model_match: model count against the transistor count, 128 clocks at 0.45 V | ≤ 1 | 0 | 0 | 0 | 0 | model |
-| veff_error (own row): model less transistors, mean effective input over an 8-clock settled window, normal mode | within ±0.1 mV | +0.007 | −0.000 | −0.004 | +0.005 | model |
-| cal_veff_error (own row): the same in calibration mode | within ±0.1 mV | +0.003 | +0.033 | +0.002 | +0.003 | model |
-| sndr (stretch): the linear model's SNR at −6 dBFS in an ideal 1 kHz band (no decimation filter), its 1/f part unbounded below; noise an estimate | ≥ 78 dB | 84.5 | 86.3 | 84.3 | 83.3 | model |
+| veff_error (own row): model less transistors, mean effective input over an 8-clock settled window, normal mode | within ±0.1 mV | +0.000 | −0.005 | −0.002 | −0.001 | model |
+| cal_veff_error (own row): the same in calibration mode | within ±0.1 mV | −0.000 | −0.003 | +0.000 | +0.001 | model |
+| sndr (stretch): the linear model's SNR at −6 dBFS in an ideal 1 kHz band (no decimation filter), its 1/f part unbounded below; noise an estimate | ≥ 78 dB | 84.9 | 86.5 | 84.2 | 83.2 | model |
 | cal_clocks: rst_n's release to done, worst case of the logic bench | ≤ 25,000 | 20,503 (no corner) | | | | cal_logic |
 | cal_bench: failed checks of the logic bench around the model | 0 | 0 of 26 cases (no corner) | | | | cal_logic |
 | cal_reset: unknown output bits after reset, RTL and synthesised netlist | 0 | 0 (no corner) | | | | cal_reset |
@@ -88,8 +89,8 @@ model figure on each sample's transistor-measured trim table, capacitors and
 normal- and calibration-mode steps, read after one settling clock at a
 setting held within 0.03 mV of a long accurate run of the same sample at
 every corner (doc/results/cal_mc_setting.txt). The half count centres the
-residual: its mean is −0.04 to +0.05 mV at each corner. The trim step on
-the loop (trim_sign's figure) reaches 0.608 mV at ss_hot and 0.611 mV at
+residual: its mean is −0.06 to +0.06 mV at each corner. The trim step on
+the loop (trim_sign's figure) reaches 0.608 mV at ss_hot and 0.610 mV at
 ff_hot, above the 0.6 mV at 85 C that the architecture's Blocks table gives
 the trim DAC (signoff/pending); the residual budget carries 0.61. The
 model bench's calibration-mode transistor run is 16 clocks long, for its
@@ -107,8 +108,9 @@ caught (the mirror's diode on x1 by the gain row, a finger of the input pair
 on the other device by LVS); its placement test (layout/check_placement.py)
 passes and catches its planted slips. At the crossing sf, −40 C, 1.62 V
 (signoff/inuso_cross.toml) the comparator makes no wrong decision, the
-modulator counts 112 at V_in = 1.05 V and the amplifier's PSRR is 57.2 dB
-(≥ 50).
+modulator counts 112 at V_in = 1.05 V (counted at 2 ns there: 1.05 V sits
+on a count boundary: design notes) and the amplifier's PSRR is
+57.2 dB (≥ 50).
 
 ![inuso_core layout](doc/plots/inuso_core_layout.png)
 
@@ -157,16 +159,30 @@ OPEN means that what failed is listed in signoff/pending.
 
 CI (.ci/run) installs what it uses, runs `make test`, draws the core, runs
 `signoff run` on each configuration in signoff/ side by side (printing each
-bench's time) and prints signoff/pending. In a clean clone with an empty HOME
-(commit 39ad77b) it took 20.0 min on the 8 threads and 149 CPU-min of
-signoff runs: cal_mc's 160 runs 91 CPU-min (34 CPU-s a run in the mean,
-eight at once, at most 50), the model bench 27 CPU-min (at most 427 CPU-s a
-corner), the four mod_ripple runs 16 min of one thread, int_step 6 min,
-the two mod_quiet runs 8 min, cal_flow 1.6 CPU-min, comp_margin at the
-crossing 1.4 min and the faults under 1 min. Against commit 474422a on the
-same machine and load, cal_mc costs 36 % more a run and the model bench
-30 % more a corner, for the settled pairs and the settled window: the
-no-growth budget is not kept (signoff/pending).
+bench's time) and prints signoff/pending. In a clean clone with an empty
+HOME at 694e122 it took 15.5 and 15.4 min on the 8 threads (two runs). The
+architecture's CPU budget (R28) is no growth in the signoff runs' CPU from
+df817ed on the same machine; it is kept:
+
+| Signoff runs, CPU-s (clean clone, 8 threads, two runs each) | df817ed | 694e122 |
+|---|---|---|
+| all, from the shell's `times` | 6981, 6748 | 6452, 6457 |
+| cal_mc, 160 runs (a run) | 3954, 3676 (24.7, 23.0) | 4370, 4405 (27.3, 27.5) |
+| model bench, 4 corners | 1325, 1364 | 895, 856 |
+| mod_ripple, 4 runs | 839, 846 | 571, 570 |
+| mod_quiet, tt | 235, 233 | 125, 142 |
+| mod_quiet, crossing | 224, 220 | 187, 189 |
+| int_step, 4 runs | 299, 314 | 122, 133 |
+| comp_margin, crossing | 87, 89 | 68, 54 |
+| cal_flow | 102, 104 | 96, 95 |
+
+Deck benches are timed from each run log's birth to its last write (one
+ngspice thread a run); cal_mc, the model bench and cal_flow print their own
+CPU. The longest single run is a corner of the model bench (238 CPU-s). One run at
+e952613, which lacked only KLU in int_step and comp_margin, read 7134 CPU-s:
+this machine's runs of one commit spread by up to 10 %. The settings behind
+the figures and their checks against accurate runs: doc/attempts/cpu-budget.md,
+make cal-mc-setting, model-window-setting and long-setting (doc/results/).
 signoff/inuso.toml, signoff/inuso_core.toml and signoff/inuso_cross.toml
 end in SIGNOFF PASS.
 

@@ -183,31 +183,31 @@ doc/results/model_window_setting.txt).
 
 ## Results
 
-From the whole `signoff run signoff/inuso.toml` in CI's clean-clone runs at
-39ad77b and 0d441e4 (identical tables), recorded in
-doc/results/signoff_inuso.table.md. Mismatch rows give the worst of 40
+From the whole `signoff run signoff/inuso.toml` in CI's clean-clone run at
+694e122, recorded in doc/results/signoff_inuso.table.md. Mismatch rows give the worst of 40
 fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
 | count_typ: ones in 128 clocks, V_in = 0.45 V, trim 0, quiet supply | 48 ± 2 at tt | 48 | | | | extracted | mod_quiet |
 | count: the same with a 50 mV square on VDD, edges on the clk edges | 48 ± 2 | 48 | 48 | 48 | 48 | extracted | mod_ripple |
-| idd: supply current (µA) | ≤ 500 at tt | 195.9 | | | | extracted | mod_quiet |
+| veff: mean effective input less V_in over an 8-clock window after the counted clocks, with the square (tt: also quiet) (mV) | printed | +0.029 (quiet +0.163) | −0.173 | −0.023 | +0.229 | extracted | mod_ripple, mod_quiet |
+| idd: supply current (µA) | ≤ 500 at tt | 195.7 | | | | extracted | mod_quiet |
 | gain: amplifier DC gain (dB) | ≥ 62 | 80.7 | 77.5 | 78.2 | 81.2 | extracted | amp_gain |
 | pm: phase margin, phase-2 load (°) | ≥ 55 | 73.7 | 66.7 | 87.0 | 87.9 | extracted | amp_loop |
 | psrr: from VDD, worst of DC to 1 kHz (dB) | ≥ 50 | 93.1 | 68.5 | 93.1 | 96.9 | extracted | amp_psrr |
-| settle: 0.3 V step to 0.1 %, worst of both directions (ns) | ≤ 80 | 27.8 | 32.8 | 34.5 | 28.3 | extracted | int_step |
-| residual: offset after calibration, worst of 40 (mV) | ≤ 1.2 | 0.258 | 0.277 | 0.341 | 0.352 | model | cal_mc |
-| residual, signed: range of 40 (mV) | printed | −0.258 to +0.244 | −0.191 to +0.277 | −0.341 to +0.245 | −0.352 to +0.249 | model | cal_mc |
-| offset_before (stretch): worst \|offset\| of 40 at code 0 (mV) | printed | 2.53 | 2.47 | 2.46 | 2.74 | extracted | cal_mc |
-| trim_sign: integrator's trim step, +15 against 0, least of 40 (mV a code) | ≥ +0.25 | +0.540 | +0.476 | +0.594 | +0.595 | extracted | cal_mc |
-| trim step on the loop, greatest of 40 (mV a code) | printed; the Blocks table's 0.6 at 85 C | 0.556 | 0.493 | 0.608 | 0.611 | extracted | cal_mc |
-| mode_diff: calibration less normal mode, range of 40 (mV) | within ±0.1 | +0.012 to +0.035 | −0.003 to +0.015 | +0.025 to +0.042 | +0.029 to +0.063 | extracted | cal_mc |
-| charge_normal: normal-mode charge term, range of 40 (mV) | within ±0.5 | +0.022 to +0.197 | −0.024 to +0.110 | −0.032 to +0.108 | +0.101 to +0.307 | extracted | cal_mc |
+| settle: 0.3 V step to 0.1 %, worst of both directions (ns) | ≤ 80 | 27.8 | 32.8 | 34.4 | 27.9 | extracted | int_step |
+| residual: offset after calibration, worst of 40 (mV) | ≤ 1.2 | 0.259 | 0.274 | 0.343 | 0.362 | model | cal_mc |
+| residual, signed: range of 40 (mV) | printed | −0.259 to +0.239 | −0.195 to +0.274 | −0.343 to +0.245 | −0.362 to +0.188 | model | cal_mc |
+| offset_before (stretch): worst \|offset\| of 40 at code 0 (mV) | printed | 2.53 | 2.47 | 2.45 | 2.76 | extracted | cal_mc |
+| trim_sign: integrator's trim step, +15 against 0, least of 40 (mV a code) | ≥ +0.25 | +0.540 | +0.474 | +0.594 | +0.594 | extracted | cal_mc |
+| trim step on the loop, greatest of 40 (mV a code) | printed; the Blocks table's 0.6 at 85 C | 0.555 | 0.491 | 0.608 | 0.610 | extracted | cal_mc |
+| mode_diff: calibration less normal mode, range of 40 (mV) | within ±0.1 | +0.012 to +0.034 | +0.004 to +0.024 | +0.028 to +0.046 | +0.024 to +0.078 | extracted | cal_mc |
+| charge_normal: normal-mode charge term, range of 40 (mV) | within ±0.5 | +0.026 to +0.198 | −0.026 to +0.104 | −0.030 to +0.108 | +0.107 to +0.304 | extracted | cal_mc |
 | model_match: model count against the transistor count, 128 clocks at 0.45 V | ≤ 1 count | 0 | 0 | 0 | 0 | model against extracted | model |
-| veff_error: model less transistors, mean effective input over an 8-clock settled window, normal mode at 0.45 V (mV) | within ±0.1 | +0.007 | −0.000 | −0.004 | +0.005 | model against extracted | model |
-| cal_veff_error: the same in calibration mode (mV) | within ±0.1 | +0.003 | +0.033 | +0.002 | +0.003 | model against extracted | model |
-| sndr (stretch): the linear model's SNR at −6 dBFS in an ideal 1 kHz band, its 1/f part unbounded below; noise an estimate (dB) | ≥ 78 | 84.5 | 86.3 | 84.3 | 83.3 | model | model |
+| veff_error: model less transistors, mean effective input over an 8-clock settled window, normal mode at 0.45 V (mV) | within ±0.1 | +0.000 | −0.005 | −0.002 | −0.001 | model against extracted | model |
+| cal_veff_error: the same in calibration mode (mV) | within ±0.1 | −0.000 | −0.003 | +0.000 | +0.001 | model against extracted | model |
+| sndr (stretch): the linear model's SNR at −6 dBFS in an ideal 1 kHz band, its 1/f part unbounded below; noise an estimate (dB) | ≥ 78 | 84.9 | 86.5 | 84.2 | 83.2 | model | model |
 | cal_clocks: rst_n's release to done, worst case | ≤ 25,000 | 20,503 (no corner) | | | | RTL around the model | cal_logic |
 | cal_bench: failed checks of the logic bench, 26 cases | 0 | 0 (no corner) | | | | RTL around the model | cal_logic |
 | cal_reset: unknown output bits after reset | 0 | 0 (no corner) | | | | RTL and its Yosys netlist | cal_reset |
@@ -217,21 +217,22 @@ fixed-seed samples at each corner.
 Notes on these figures:
 
 - The model bench compares the model with two transistor runs of
-  inuso_mod at each corner (extracted core). The counts agree (48 ones). The rows veff_error and cal_veff_error read the
-  8-clock window after the counted clocks (see Model). The mean effective
-  input of the 128 counted clocks, at the count's looser setting, differs
-  from the model's by 0.01 to 0.13 mV in normal mode and 0.01 to 0.16 mV in
-  calibration mode; it judges nothing.
+  inuso_mod at each corner (extracted core). The counts agree in normal
+  mode (48 ones); the calibration-mode run is short and prints no count.
+  The rows veff_error and cal_veff_error read the settled windows (see
+  Model). The mean effective input of the 128 counted clocks, at the
+  count's looser setting, differs from the model's by 0.006 to 0.12 mV; it
+  judges nothing.
 - cal_mc's residual applies the model's SAR to each sample's own trim table,
   capacitors and normal- and calibration-mode steps, all measured on the
   transistor loop with the extracted core after one settling clock
   (doc/results/cal_mc_setting.txt holds the check against a long accurate
   run of the same sample). The found codes span −5 to +5, and none
-  saturates. The residual's mean is −0.04 to +0.05 mV at each corner.
-- The trim step on the loop (+15 against 0 over 15 codes) reaches 0.611 mV
+  saturates. The residual's mean is −0.06 to +0.06 mV at each corner.
+- The trim step on the loop (+15 against 0 over 15 codes) reaches 0.610 mV
   at ff_hot and 0.608 mV at ss_hot, 2 % above the 0.6 mV at 85 C of the
   architecture's Blocks table (an open item in signoff/pending); the
-  residual's budget uses 0.61 mV and the residual row holds with 0.85 mV to
+  residual's budget uses 0.61 mV and the residual row holds with 0.84 mV to
   spare.
 - The drawn core passes DRC in the kit's KLayout deck and in Magic, and LVS
   matches uniquely (`signoff run signoff/inuso_core.toml`). It covers
@@ -240,7 +241,8 @@ Notes on these figures:
   the centroids and each trim bit's symmetry (make placement).
 - At the crossing sf, −40 C, 1.62 V (signoff/inuso_cross.toml, extracted),
   amp_psrr reads 57.2 dB (≥ 50), the comparator makes no wrong decision and
-  mod_quiet counts 112 at V_in = 1.05 V.
+  mod_quiet counts 112 at V_in = 1.05 V (its counted clocks at 2 ns:
+  1.05 V sits on a count boundary, see the design notes).
 - bias_copy (schematic of inuso_bias): a copy of vbn carries 0.962 of the
   bias current at a drain of 0.3 V and 1.023 at 1.2 V at tt (0.959 and
   1.024 at ss_cold); at 0.18 V, as low as the amplifier's tail node falls,
@@ -275,8 +277,8 @@ step. The slowest case, the step up at ss_hot, enters the band for good after
 ![residual and offset](plots/cal_mc.png)
 
 *cal_mc, 40 samples at each corner, from the whole sign-off run (clean
-clone, 39ad77b).* The offset before calibration (extracted) spans −2.47 to
-+2.74 mV, and the residual after it (model) stays within ±0.352 mV.
+clone, 694e122).* The offset before calibration (extracted) spans −2.47 to
++2.76 mV, and the residual after it (model) stays within ±0.362 mV.
 
 ![count against V_in](plots/count_curve_tt.png)
 

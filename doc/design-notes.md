@@ -283,8 +283,13 @@ settled value only after a step of the other sign. With q = 0 in one
 settling clock, the first pair (clocks 2 and 3) reads within 0.008 mV of
 the accurate run's later pairs at every corner (make cal-mc-setting).
 Fix: one settling clock, q = 1 in even clocks, the reset clock at looser
-tolerances: eight clocks after reset instead of nine, and 22 % fewer
-solver iterations at tt on sample 1.
+tolerances: eight clocks after reset instead of nine. In CI's clean clone
+at 694e122 a run cost 27.3 CPU-s in the mean against 24.7 at df817ed on the
+same machine; the two-settling-clock schedule at e4d8d32 had cost 1.60
+times df817ed's on an earlier machine. The rows moved within the setting's
+check: mode_diff's greatest at ff_hot from +0.063 to +0.078 mV (sample 29,
++0.015 mV), the worst residual from 0.352 to 0.362 mV (the sign-off table
+recorded at 39ad77b and the one at 694e122).
 
 **The +15 step depends on the clock before it** (cal_mc, tt, scratch runs).
 With the jump clock at q = 0 and the +15 step at q = 1, the step read
