@@ -10,7 +10,8 @@ VSUP vsup 0 {vdd}
 * steps of 5 ns at loose tolerances for the counted clocks: the count agrees
 * with the accurate setting, their mean effective input not (up to 0.25 mV
 * off); the window after them at tight tolerances (make long-setting);
-* count_tmax: the crossing's configuration sets its own
+* count_tmax: the crossing's configuration sets 2 ns, since its 1.05 V sits
+* on a count boundary where 5 ns counted one less than the accurate run
 .param count_tmax=5n
 .param sim_tmax={accurate ? 0.1n : count_tmax}
 .include mod_normal.inc

@@ -529,8 +529,13 @@ within 0.07 mV of a run at 0.1 ns and reltol 1e-4, at 70 % of the CPU time
 of 2 ns. At ss_cold the same setting took vo up by 170 mV on a decision of
 q = 1 and then to the rail (all ones), with and without the reset latch,
 while the 2 ns step ran correctly (12-clock runs of the model deck). Fix:
-the model deck keeps mod_quiet's 2 ns step, whose count holds at every
-corner in mod_ripple.
+the model deck keeps the 2 ns step (mod_quiet's then), whose count held at every
+corner in mod_ripple. Tried again with KLU and the settled window (signoff
+sim of the model bench at the four corners, a scratch copy, not
+committed): ss_cold again counted 128 ones (veff_error −286 mV) while the
+other corners counted 48, so the model deck stays at 2 ns although
+mod_ripple's deck counts 48 at ss_cold at 5 ns; the cause of the
+difference between the two decks is not found.
 
 **The model rows could not see 0.1 mV** (model, every corner, extracted
 core; R21, R25). model_match compares counts of 128, 9.4 mV a count, and
