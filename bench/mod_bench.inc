@@ -4,8 +4,10 @@
 * vdd, the modulator's supply pin behind 1 ohm of package and grid.
 * Every signal enters through the source impedance that the architecture
 * gives it: vin 1 kohm, vref 100 ohm, vcm 1 kohm, clk and logic 50 ohm with
-* 1 ns edges; ibias is a current source.
+* 1 ns edges; ibias is a current source. rsrc: vin's source impedance
+* (mod_veff sweeps it)
 .param vin=0.45
+.param rsrc=1k
 
 * tolerances of the modulator's runs, and of the settled window where a deck
 * reads the mean effective input; accurate = 1 is the reference of make
@@ -22,7 +24,7 @@ XDUT vin vref vcm ibias clk rst_n cal swap trim0 trim1 trim2 trim3 trim4 q vdd 0
 RSUP vsup vdd 1
 IB vsup ibias {ibias}
 VIN vin_s 0 {vin}
-RIN vin_s vin 1k
+RIN vin_s vin {rsrc}
 VREF vref_s 0 {vref}
 RREF vref_s vref 100
 VCM vcm_s 0 {vcm}
@@ -42,6 +44,8 @@ XQN qn q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 
 XQP qn q vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.86 ps=1.86
 CQN qn 0 2f
 * idle current over the 128 counted clocks (clocks 6 to 133; the first two
-* decisions after reset are discarded, as in the calibration logic)
-.meas tran idd_avg avg i(vsup) from={6/fclk} to={134/fclk}
+* decisions after reset are discarded, as in the calibration logic); a
+* shorter deck sets idd_to to its last clock
+.param idd_to=134
+.meas tran idd_avg avg i(vsup) from={6/fclk} to={idd_to/fclk}
 .meas tran idd_ua param='-idd_avg*1e6'

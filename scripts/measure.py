@@ -11,6 +11,15 @@ line of vector names, then one row of numbers a time point.
             change over k N, the state read in phase 1) over the 8 decisions
             after the counted ones and one more, which the decks run at tight
             tolerances. Prints ones = N and veff_mv.
+    veff    mod_veff's figure: ones as above, and the mean effective input
+            less V_in over the counted decisions themselves. Prints ones = N
+            and veff_mv.
+    source  pin_source's figures: the mean effective input less V_in of the
+            copy through 1 kohm and of the copy through the source under
+            test over 8 decisions from decision 8 after reset. Prints
+            veff_ref_mv, veff_mv and source_mv, the second less the first.
+    step    the same for supply_step's two copies, the reference on a quiet
+            supply: prints step_mv in place of source_mv.
     settle  the integrator's step in phase 2: its size is v(vo) as p2
             starts to fall (crosses 90 % of vdd: the held value, before the
             switches' own turn-off kicks vo) less v(vo) when p2 rose (before
@@ -139,29 +148,31 @@ def ones(table, vdd, count=128, discard=2, clk="v(clk)", q="v(q)", rst="v(rst_n)
     return total
 
 
-def mean_input(table, vdd, first, count, k=0.25, before=3e-9):
+def mean_input(table, vdd, first, count, k=0.25, before=3e-9, copy=("v(clk)", "v(rst_n)", "v(q)", "v(vcm)", "v(xdut.vo)", "v(xdut.p1)")):
     """The mean effective input over `count` decisions from decision `first`
     after rst_n rises (0 is the first), from the loop equation v[n+1] = v[n]
     + k (V_eff - V_REF q[n]): V_REF ones/N plus the state's change over k N.
     The state v is vo - vcm read `before` seconds ahead of p1's fall in the
     clock of each decision (the decision itself is sampled at the next rising
     clk edge), and once more after the last one. V_REF and V_in come from the
-    table's source columns. The leak through the amplifier's finite gain is
-    left out (about 0.01 mV at 80 dB). Returns V_eff - V_in in volts."""
+    table's source columns. copy names one modulator's columns: clk, rst_n,
+    q, vcm, vo and p1. The leak through the amplifier's finite gain is left
+    out (about 0.01 mV at 80 dB). Returns V_eff - V_in in volts."""
     if not 0 < k < 1:
         raise MeasureError(f"k must lie between 0 and 1, not {k}")
+    clk, rst, q, vcm_name, vo_name, p1 = copy
     time = column(table, "time")
-    counted = ones(table, vdd, count, first)
-    released = crossings(time, column(table, "v(rst_n)"), vdd / 2)[-1]
-    edges = [edge for edge in crossings(time, column(table, "v(clk)"), vdd / 2) if edge > released]
+    counted = ones(table, vdd, count, first, clk=clk, q=q, rst=rst)
+    released = crossings(time, column(table, rst), vdd / 2)[-1]
+    edges = [edge for edge in crossings(time, column(table, clk), vdd / 2) if edge > released]
     start_edge, last = edges[first], edges[first + count - 1]
     period = edges[1] - edges[0]
-    falls = crossings(time, column(table, "v(xdut.p1)"), vdd / 2, rising=False)
+    falls = crossings(time, column(table, p1), vdd / 2, rising=False)
     start = [fall for fall in falls if start_edge - period < fall < start_edge]
     end = [fall for fall in falls if last < fall < last + period]
     if len(start) != 1 or len(end) != 1:
         raise MeasureError("p1 does not fall once in the clock of the first decision and once after the last")
-    vo, vcm = column(table, "v(xdut.vo)"), column(table, "v(vcm)")
+    vo, vcm = column(table, vo_name), column(table, vcm_name)
 
     def state(fall):
         return value_at(time, vo, fall - before) - value_at(time, vcm, fall - before)
@@ -176,6 +187,21 @@ def modulator(table, vdd, count=128, discard=2, k=0.25):
     WINDOW decisions that follow them after one more, which the decks run at
     tight tolerances. Returns (ones, V_eff - V_in in volts)."""
     return ones(table, vdd, count, discard), mean_input(table, vdd, discard + count + 1, WINDOW, k)
+
+
+# the two copies of pin_source and supply_step: the reference (through 1 kohm,
+# on a quiet supply), then the one under test
+REFERENCE = ("v(clk_r)", "v(rst_r)", "v(q_r)", "v(vcm_r)", "v(xref.vo)", "v(xref.p1)")
+UNDER_TEST = ("v(clk)", "v(rst_n)", "v(q)", "v(vcm)", "v(xdut.vo)", "v(xdut.p1)")
+
+
+def source(table, vdd, first=8, count=WINDOW, k=0.25):
+    """pin_source's figures: the mean effective input less V_in of the
+    reference copy and of the copy through the source under test, over
+    `count` decisions from decision `first` after reset. Returns both in
+    volts; the source's share is the second less the first."""
+    return (mean_input(table, vdd, first, count, k, copy=REFERENCE),
+            mean_input(table, vdd, first, count, k, copy=UNDER_TEST))
 
 
 def settle(table, vdd, tol=1e-3, min_step=0.1, vo="v(vo)", p2="v(p2)", p2d="v(p2d)"):
@@ -222,7 +248,7 @@ def settle(table, vdd, tol=1e-3, min_step=0.1, vo="v(vo)", p2="v(p2)", p2d="v(p2
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("what", choices=["ones", "modulator", "settle"])
+    parser.add_argument("what", choices=["ones", "modulator", "veff", "source", "step", "settle"])
     parser.add_argument("table", help="wrdata file with a header of names")
     parser.add_argument("--vdd", type=float, required=True, help="the logic level of clk, q, rst_n and the phases")
     parser.add_argument("--count", type=int, default=128)
@@ -237,6 +263,14 @@ def main(argv=None):
             counted, error = modulator(table, args.vdd, args.count, args.discard)
             print(f"ones = {counted}")
             print(f"veff_mv = {error * 1e3:.4f}")
+        elif args.what == "veff":
+            print(f"ones = {ones(table, args.vdd, args.count, args.discard)}")
+            print(f"veff_mv = {mean_input(table, args.vdd, args.discard, args.count) * 1e3:.4f}")
+        elif args.what in ("source", "step"):
+            reference, under_test = source(table, args.vdd)
+            print(f"veff_ref_mv = {reference * 1e3:.4f}")
+            print(f"veff_mv = {under_test * 1e3:.4f}")
+            print(f"{args.what}_mv = {(under_test - reference) * 1e3:.4f}")
         else:
             steps = settle(table, args.vdd, min_step=args.min_step)
             for number, (step, seconds) in enumerate(steps, 1):

@@ -168,7 +168,12 @@ XCI8 sum vo sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 * and about 2 fC of channel charge; its twin XMSUM cancels what it leaves
 * on rp. Source on the vcm side, where its boost capacitor hangs.
 XMVCM rp gvcm vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBVCM vcm gvcm p1 p1b vdd vss inuso_sw_bst
+XBVCM vcm gvcm avcm avcmb vdd vss inuso_sw_bst
+* avcm = p1, through the same local NOR and inverter as the sum switch's
+* asum (the NOR's other input held low), so that both twins' drivers see the
+* same gate edges however the p1b and p2b buses are loaded once drawn
+XNVCM p1b vss avcm vdd vss inuso_sw_nor2
+XIVCM avcm avcmb vdd vss inuso_sw_inv
 * sum switch: the twin of XMVCM (same size, same gate level vcm + 0.9 VDD:
 * sum sits within the offset of vcm), so their charges on rp cancel (about
 * -0.13 mV at the input, tt, ideal amplifier). With its gate referred to
@@ -264,6 +269,8 @@ CWARST arst vss 1f
 CWARSTB arstb vss 1f
 CWASUM asum vss 1f
 CWASUMB asumb vss 1f
+CWAVCM avcm vss 1f
+CWAVCMB avcmb vss 1f
 CWAVIN avin vss 1f
 CWAVINB avinb vss 1f
 CWGRA gra vss 1f

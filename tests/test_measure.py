@@ -256,3 +256,57 @@ def test_modulator_command_prints_both_figures(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 0
     assert done.stdout.split("\n")[:2] == ["ones = 64", "veff_mv = 0.1000"]
+
+
+def pair_table(path, reference_mv, under_test_mv, v_in=0.45, clocks=22):
+    """pin_source's table: the copy through 1 kohm (columns of REFERENCE) and
+    the copy under test, each an ideal loop with its own offset."""
+    ref = measure.read_table(loop_table(path.with_suffix(".r"), v_in, v_os=reference_mv * 1e-3, clocks=clocks))
+    dut = measure.read_table(loop_table(path.with_suffix(".d"), v_in, v_os=under_test_mv * 1e-3, clocks=clocks))
+    names = ["time", *measure.UNDER_TEST, *measure.REFERENCE, "v(vin_s)", "v(vref_s)"]
+    columns = [dut["time"], *(dut[name] for name in measure.UNDER_TEST), *(ref[name] for name in measure.UNDER_TEST),
+               dut["v(vin_s)"], dut["v(vref_s)"]]
+    return write(path, names, zip(*columns))
+
+
+@pytest.mark.parametrize("reference_mv, under_test_mv", [(0.17, -0.98), (-0.98, 0.17)])
+def test_source_is_the_copy_under_test_less_the_reference(tmp_path, reference_mv, under_test_mv):
+    # unequal offsets in both orders: a swapped pair flips the sign
+    table = measure.read_table(pair_table(tmp_path / "p.txt", reference_mv, under_test_mv))
+    reference, under_test = measure.source(table, VDD)
+    assert reference == pytest.approx(reference_mv * 1e-3, abs=1e-9)
+    assert under_test == pytest.approx(under_test_mv * 1e-3, abs=1e-9)
+    for what in ("source", "step"):
+        done = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), what, str(tmp_path / "p.txt"),
+                               "--vdd", "1.8"], capture_output=True, text=True)
+        assert done.returncode == 0
+        assert done.stdout.split("\n")[2] == f"{what}_mv = {under_test_mv - reference_mv:.4f}"
+
+
+def test_source_window_is_decisions_8_to_15(tmp_path):
+    # reset is released in clock 3, so decision 8 is clock 11's: an offset
+    # that changes from clock 11 moves the whole window, from clock 12 a part
+    for clock, whole in ((11, True), (12, False)):
+        table = measure.read_table(loop_table(tmp_path / f"m{clock}.txt", 0.45, v_os=0.2e-3, clocks=22,
+                                              late=(clock, -0.3e-3)))
+        error = measure.mean_input(table, VDD, 8, 8)
+        assert (error == pytest.approx(-0.3e-3, abs=1e-9)) is whole
+
+
+def test_source_fails_without_the_reference_copy(tmp_path):
+    path = loop_table(tmp_path / "m.txt", 0.45, clocks=22)
+    with pytest.raises(measure.MeasureError, match="no column v\\(rst_r\\)"):
+        measure.source(measure.read_table(path), VDD)
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "source", str(path), "--vdd", "1.8"],
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and "source_mv" not in done.stdout
+
+
+def test_veff_command_averages_the_counted_decisions(tmp_path):
+    # counted decisions are clocks 5 to 132: an offset of +0.1 mV from clock
+    # 13 on (the ninth counted) covers 120 of the 128
+    path = loop_table(tmp_path / "m.txt", 0.6, v_os=0.0, late=(5 + 8, 0.1e-3))
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "veff", str(path), "--vdd", "1.8"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert done.stdout.split("\n")[:2] == ["ones = 64", f"veff_mv = {0.1 * 120 / 128:.4f}"]

@@ -1,0 +1,52 @@
+pin_source: two copies of inuso_mod at one V_in, one through the bench's 1 kohm and one through rsrc; the source's share of the mean effective input
+* Prints veff_ref_mv and veff_mv (the mean effective input less V_in of the
+* 1 kohm copy and of the rsrc copy over 8 decisions, from the ones and the
+* integrator's state at both ends: scripts/measure.py source), source_mv
+* (the second less the first: the source's own share, since the circuit's
+* own offset is in both) and iin_na (the pin's mean current through rsrc).
+* Both copies run on one time grid, so the setting's error is common to both.
+.include ../spice/inuso_mod.spice
+.param vdd=1.8 vref=1.2 vcm=0.9 ibias=10u fclk=5meg
+VSUP vsup 0 {vdd}
+.include mod_bench.inc
+.param rsrc=10k idd_to=20
+.include mod_normal.inc
+* the reference copy: its own pins behind the same impedances, vin through
+* 1 kohm from a source of its own, so that i(vin) is the tested copy's alone
+XREF vin_r vref_r vcm_r ibias_r clk_r rst_r cal_r swap_r t0_r t1_r t2_r t3_r t4_r q_r vdd_r 0 inuso_mod
+RSUPR vsup vdd_r 1
+IBR vsup ibias_r {ibias}
+VINR vin_rs 0 {vin}
+RINR vin_rs vin_r 1k
+RREFR vref_s vref_r 100
+RCMR vcm_s vcm_r 1k
+RCLKR clk_s clk_r 50
+RT0R lo_s t0_r 50
+RT1R lo_s t1_r 50
+RT2R lo_s t2_r 50
+RT3R lo_s t3_r 50
+RT4R lo_s t4_r 50
+RRSTR rst_s rst_r 50
+RCALR lo_s cal_r 50
+RSWPR lo_s swap_r 50
+XQNR qn_r q_r 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQPR qn_r q_r vdd_r vdd_r sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.86 ps=1.86
+CQNR qn_r 0 2f
+* the window: decisions 8 to 15 after reset (clocks 12 to 19), after two
+* discarded and six more in which the pin and the loop settle; the whole run
+* at the tolerances of mod_quiet's settled window
+.param sim_tmax={accurate ? 0.1n : 5n}
+.meas tran iin_avg avg i(vin) from={12/fclk} to={20/fclk}
+.meas tran iin_na param='-iin_avg*1e9'
+.tran 1n {20/fclk+190n} 0 {sim_tmax}
+.save v(clk) v(rst_n) v(q) i(vsup) v(vcm) v(xdut.vo) v(xdut.p1) v(clk_r) v(rst_r) v(q_r) v(vcm_r) v(xref.vo) v(xref.p1) v(vin_s) v(vref_s) i(vin)
+.control
+set num_threads=1
+option reltol=$&win_reltol chgtol=$&win_chgtol
+run
+set wr_singlescale
+set wr_vecnames
+wrdata pin_source.txt v(clk) v(rst_n) v(q) v(vcm) v(xdut.vo) v(xdut.p1) v(clk_r) v(rst_r) v(q_r) v(vcm_r) v(xref.vo) v(xref.p1) v(vin_s) v(vref_s)
+quit
+.endc
+.end
