@@ -64,7 +64,7 @@ review-corners: setup gds
 	  echo "exit $$?" >> doc/results/$$b.corners.txt; cat doc/results/$$b.corners.txt; \
 	done
 
-.PHONY: crossings ripple-sweep
+.PHONY: crossings ripple-sweep source-sweep
 
 # Each block's shortest bench at the crossings, printouts and verdicts in doc/results/crossings.txt (failures too)
 CROSS_CONFIG := bench/crossings.toml
@@ -92,6 +92,20 @@ ripple-sweep: setup gds
 	    signoff sim $(CONFIG) mod_ripple --corner $$corner --at ripple_delay=$${run#*:} -j 4 --out build/ripple-sweep/$$corner >> doc/results/ripple_sweep.txt 2>&1; \
 	  echo "exit $$?" >> doc/results/ripple_sweep.txt; \
 	done; cat doc/results/ripple_sweep.txt
+
+# The input pin through sources of 1, 10, 30 and 100 kohm at V_in = 0.15, 0.6
+# and 1.05 V at the four corners: mod_veff's 128 counted clocks at its tight
+# setting, then scripts/source_table.py's table of each source's share (less
+# the 1 kohm run) and the pin's mean current, into doc/results/source_sweep.txt
+SOURCE_JOBS ?= 8
+source-sweep: setup gds
+	@mkdir -p doc/results build
+	@/usr/bin/time -f "cpu source-sweep, 48 runs: %U s user, %S s system, %e s wall (-j $(SOURCE_JOBS))" \
+	  signoff sim $(CONFIG) mod_veff --corner tt,ss_cold,ss_hot,ff_hot --at rsrc=1k,10k,30k,100k --at vin=0.15,0.6,1.05 \
+	  -j $(SOURCE_JOBS) --out build/source-sweep > build/source-sweep.txt 2>&1; status=$$?; \
+	{ echo "Written by make source-sweep: signoff sim mod_veff, nominal models, the core extracted; then scripts/source_table.py."; \
+	  cat build/source-sweep.txt; echo; $(PY) scripts/source_table.py build/source-sweep.txt || status=1; \
+	  echo "exit $$status"; } > doc/results/source_sweep.txt; cat doc/results/source_sweep.txt; exit $$status
 
 # The integrator's steps in normal and calibration mode and at codes +15 and
 # -16, at the four corners (about 20 CPU-min a corner), into
@@ -144,24 +158,28 @@ model-window-setting: setup gds
 # steps, 0.02 ns for int_step; reltol 1e-4, chgtol 1e-16): mod_ripple at the
 # four corners, mod_quiet at tt and at the crossing (sf_cold, V_in = 1.05 V)
 # on the count and the mean effective input, int_step at the four corners on
-# the settling time; the four groups side by side, one ngspice thread a run,
+# the settling time, pin_source at the four corners (V_in = 1.05 V, 10 kohm)
+# on the source's share; the five groups side by side, one ngspice thread a run,
 # into doc/results/long_setting.txt. An accurate run of the modulator takes
 # longer than signoff's 30 min time-out, so the configurations are read
 # through copies in build/long-setting/config that add patience = 4.
-# Each entry: configuration, bench, corners, figure, cores, further options.
+# Each entry: configuration, bench, corners, figure, cores, further options
+# (joined by +).
 # One group can be rerun alone (make long-setting LONG_RUNS=...): the others'
 # verdicts stay in the record.
 LONG_RUNS = inuso:mod_ripple:tt,ss_cold,ss_hot,ff_hot:modulator:4: \
   inuso:mod_quiet:tt:modulator:1: \
   inuso_cross:mod_quiet:sf_cold:modulator:1:--at=vin=1.05 \
-  inuso:int_step:tt,ss_cold,ss_hot,ff_hot:settle:2:
+  inuso:int_step:tt,ss_cold,ss_hot,ff_hot:settle:2: \
+  inuso:pin_source:tt,ss_cold,ss_hot,ff_hot:source:2:--at=vin=1.05+--at=rsrc=10k
 long-setting: setup gds
 	@mkdir -p doc/results build/long-setting/config
 	@for config in inuso inuso_cross; do \
 	  printf '%s\n' "# written by make long-setting" "include = \"signoff/$$config.toml\"" "patience = 4" \
 	    > build/long-setting/config/$$config.toml; done; \
 	pids=; for run in $(LONG_RUNS); do \
-	  IFS=: read config bench corners what jobs extra <<< "$$run"; out=build/long-setting/$$config-$$bench; rm -f $$out.verdict; \
+	  IFS=: read config bench corners what jobs extra <<< "$$run"; extra=$${extra//+/ }; \
+	  out=build/long-setting/$$config-$$bench; rm -f $$out.verdict; \
 	  { signoff sim build/long-setting/config/$$config.toml $$bench --corner $$corners $$extra --at accurate=0,1 -j $$jobs \
 	      --out $$out > $$out.txt 2>&1; status=$$?; \
 	    echo "== $$config $$bench $$extra (signoff sim exit $$status)"; \

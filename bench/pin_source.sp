@@ -9,7 +9,7 @@ pin_source: two copies of inuso_mod at one V_in, one through the bench's 1 kohm 
 .param vdd=1.8 vref=1.2 vcm=0.9 ibias=10u fclk=5meg
 VSUP vsup 0 {vdd}
 .include mod_bench.inc
-.param rsrc=10k idd_to=20
+.param rsrc=10k
 .include mod_normal.inc
 * the reference copy: its own pins behind the same impedances, vin through
 * 1 kohm from a source of its own, so that i(vin) is the tested copy's alone
@@ -32,17 +32,20 @@ RSWPR lo_s swap_r 50
 XQNR qn_r q_r 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQPR qn_r q_r vdd_r vdd_r sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.86 ps=1.86
 CQNR qn_r 0 2f
-* the window: decisions 8 to 15 after reset (clocks 12 to 19), after two
-* discarded and six more in which the pin and the loop settle; the whole run
-* at the tolerances of mod_quiet's settled window
+* the window: decisions 4 to 11 after reset (taken at clocks 8 to 15, the
+* state read in clocks 7 and 15), after two discarded and two more in which
+* the pin settles (tau = rsrc x 1.25 pF). The loose tolerances serve here,
+* since both copies share their error: the share agrees with the accurate
+* setting (make long-setting)
+.param idd_to=16
 .param sim_tmax={accurate ? 0.1n : 5n}
-.meas tran iin_avg avg i(vin) from={12/fclk} to={20/fclk}
+.meas tran iin_avg avg i(vin) from={8/fclk} to={16/fclk}
 .meas tran iin_na param='-iin_avg*1e9'
-.tran 1n {20/fclk+190n} 0 {sim_tmax}
+.tran 1n {16/fclk+190n} 0 {sim_tmax}
 .save v(clk) v(rst_n) v(q) i(vsup) v(vcm) v(xdut.vo) v(xdut.p1) v(clk_r) v(rst_r) v(q_r) v(vcm_r) v(xref.vo) v(xref.p1) v(vin_s) v(vref_s) i(vin)
 .control
 set num_threads=1
-option reltol=$&win_reltol chgtol=$&win_chgtol
+option reltol=$&sim_reltol chgtol=$&sim_chgtol
 run
 set wr_singlescale
 set wr_vecnames

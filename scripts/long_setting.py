@@ -10,6 +10,8 @@ values may follow (CORNER_accurate_0.0_vin_1.05).
                (measure.modulator, from mod_q.txt)
     settle     int_step: the settling time within SETTLE_NS (measure.settle,
                from int_vo.txt)
+    source     pin_source: the source's share within SOURCE_MV (measure.source,
+               from pin_source.txt)
 
 Prints each corner's figures, their difference, the runs' elapsed seconds
 (one ngspice thread a run) and a verdict; exits 1 on a disagreement or on a
@@ -25,7 +27,8 @@ import measure
 
 VEFF_MV = 0.1
 SETTLE_NS = 1.0
-TABLES = {"modulator": "mod_q.txt", "settle": "int_vo.txt"}
+SOURCE_MV = 0.03
+TABLES = {"modulator": "mod_q.txt", "settle": "int_vo.txt", "source": "pin_source.txt"}
 
 
 class SettingError(Exception):
@@ -72,6 +75,9 @@ def figures(what, run, vdd):
     if what == "modulator":
         ones, error = measure.modulator(table, vdd)
         return {"ones": ones, "veff_mv": error * 1e3}
+    if what == "source":
+        reference, under_test = measure.source(table, vdd)
+        return {"source_mv": (under_test - reference) * 1e3}
     return {"settle_ns": max(seconds for _, seconds in measure.settle(table, vdd, min_step=0.2)) * 1e9}
 
 
@@ -80,6 +86,9 @@ def compare(what, bench, accurate):
     if what == "modulator":
         difference = bench["veff_mv"] - accurate["veff_mv"]
         return {"veff_diff_mv": difference}, bench["ones"] == accurate["ones"] and abs(difference) <= VEFF_MV
+    if what == "source":
+        difference = bench["source_mv"] - accurate["source_mv"]
+        return {"source_diff_mv": difference}, abs(difference) <= SOURCE_MV
     difference = bench["settle_ns"] - accurate["settle_ns"]
     return {"settle_diff_ns": difference}, abs(difference) <= SETTLE_NS
 
@@ -112,7 +121,8 @@ def main(argv=None):
     except (SettingError, measure.MeasureError) as trouble:
         print(f"long_setting: {trouble}", file=sys.stderr)
         return 1
-    limits = f"ones equal, veff within {VEFF_MV} mV" if args.what == "modulator" else f"settle within {SETTLE_NS} ns"
+    limits = {"modulator": f"ones equal, veff within {VEFF_MV} mV", "settle": f"settle within {SETTLE_NS} ns",
+              "source": f"source share within {SOURCE_MV} mV"}[args.what]
     print(f"setting {'agrees' if agreed else 'DISAGREES'} ({limits})")
     return 0 if agreed else 1
 

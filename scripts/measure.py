@@ -16,7 +16,7 @@ line of vector names, then one row of numbers a time point.
             and veff_mv.
     source  pin_source's figures: the mean effective input less V_in of the
             copy through 1 kohm and of the copy through the source under
-            test over 8 decisions from decision 8 after reset. Prints
+            test over 8 decisions from decision 4 after reset. Prints
             veff_ref_mv, veff_mv and source_mv, the second less the first.
     step    the same for supply_step's two copies, the reference on a quiet
             supply: prints step_mv in place of source_mv.
@@ -195,7 +195,7 @@ REFERENCE = ("v(clk_r)", "v(rst_r)", "v(q_r)", "v(vcm_r)", "v(xref.vo)", "v(xref
 UNDER_TEST = ("v(clk)", "v(rst_n)", "v(q)", "v(vcm)", "v(xdut.vo)", "v(xdut.p1)")
 
 
-def source(table, vdd, first=8, count=WINDOW, k=0.25):
+def source(table, vdd, first=4, count=WINDOW, k=0.25):
     """pin_source's figures: the mean effective input less V_in of the
     reference copy and of the copy through the source under test, over
     `count` decisions from decision `first` after reset. Returns both in

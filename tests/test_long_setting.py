@@ -121,3 +121,16 @@ def test_elapsed_of_a_run_without_its_log_is_unknown(tmp_path):
     (run / "run.log").unlink()
     assert long_setting.elapsed(run) is None
     assert long_setting.shown_seconds(None) == "unknown"
+
+
+@pytest.mark.parametrize("shares_mv, agrees", [([-0.024, -0.021], True), ([-0.021, -0.061], False),
+                                               ([-0.061, -0.021], False)])
+def test_the_source_share_compares_within_30_uv(tmp_path, capsys, shares_mv, agrees):
+    # the copy under test carries the share on top of the reference's 0.14 mV
+    for setting, share in enumerate(shares_mv):
+        run_folder(tmp_path, f"tt_accurate_{setting}.0_rsrc_10k_vin_1.05",
+                   lambda run: test_measure.pair_table(run / "pin_source.txt", 0.14, 0.14 + share))
+    assert long_setting.main(["source", str(tmp_path)]) == (0 if agrees else 1)
+    out = capsys.readouterr().out
+    assert f"tt_rsrc_10k_vin_1.05: source_mv {shares_mv[0]:.4g} (accurate {shares_mv[1]:.4g})" in out
+    assert out.strip().endswith("(source share within 0.03 mV)")

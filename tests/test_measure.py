@@ -258,11 +258,13 @@ def test_modulator_command_prints_both_figures(tmp_path):
     assert done.stdout.split("\n")[:2] == ["ones = 64", "veff_mv = 0.1000"]
 
 
-def pair_table(path, reference_mv, under_test_mv, v_in=0.45, clocks=22):
+def pair_table(path, reference_mv, under_test_mv, v_in=0.45, clocks=22, late_clock=None):
     """pin_source's table: the copy through 1 kohm (columns of REFERENCE) and
-    the copy under test, each an ideal loop with its own offset."""
+    the copy under test, each an ideal loop with its own offset; the copy under
+    test's offset becomes -0.3 mV from late_clock on."""
     ref = measure.read_table(loop_table(path.with_suffix(".r"), v_in, v_os=reference_mv * 1e-3, clocks=clocks))
-    dut = measure.read_table(loop_table(path.with_suffix(".d"), v_in, v_os=under_test_mv * 1e-3, clocks=clocks))
+    dut = measure.read_table(loop_table(path.with_suffix(".d"), v_in, v_os=under_test_mv * 1e-3, clocks=clocks,
+                                        late=(late_clock, -0.3e-3)))
     names = ["time", *measure.UNDER_TEST, *measure.REFERENCE, "v(vin_s)", "v(vref_s)"]
     columns = [dut["time"], *(dut[name] for name in measure.UNDER_TEST), *(ref[name] for name in measure.UNDER_TEST),
                dut["v(vin_s)"], dut["v(vref_s)"]]
@@ -283,13 +285,12 @@ def test_source_is_the_copy_under_test_less_the_reference(tmp_path, reference_mv
         assert done.stdout.split("\n")[2] == f"{what}_mv = {under_test_mv - reference_mv:.4f}"
 
 
-def test_source_window_is_decisions_8_to_15(tmp_path):
-    # reset is released in clock 3, so decision 8 is clock 11's: an offset
-    # that changes from clock 11 moves the whole window, from clock 12 a part
-    for clock, whole in ((11, True), (12, False)):
-        table = measure.read_table(loop_table(tmp_path / f"m{clock}.txt", 0.45, v_os=0.2e-3, clocks=22,
-                                              late=(clock, -0.3e-3)))
-        error = measure.mean_input(table, VDD, 8, 8)
+def test_source_window_is_decisions_4_to_11(tmp_path):
+    # reset is released in clock 3, so decision 4 is clock 7's: an offset
+    # that changes from clock 7 moves the whole window, from clock 8 a part
+    for clock, whole in ((7, True), (8, False)):
+        table = measure.read_table(pair_table(tmp_path / f"m{clock}.txt", 0.2, 0.2, clocks=22, late_clock=clock))
+        error = measure.source(table, VDD)[1]
         assert (error == pytest.approx(-0.3e-3, abs=1e-9)) is whole
 
 
