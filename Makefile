@@ -158,7 +158,8 @@ model-window-setting: setup gds
 # steps, 0.02 ns for int_step; reltol 1e-4, chgtol 1e-16): mod_ripple at the
 # four corners, mod_quiet at tt and at the crossing (sf_cold, V_in = 1.05 V)
 # on the count and the mean effective input, int_step at the four corners on
-# the settling time, pin_source at the four corners (V_in = 1.05 V, 10 kohm)
+# the settling time, pin_source at the four corners (V_in = 0.15 and 1.05 V,
+# 10 kohm)
 # on the source's share; the five groups side by side, one ngspice thread a run,
 # into doc/results/long_setting.txt. An accurate run of the modulator takes
 # longer than signoff's 30 min time-out, so the configurations are read
@@ -171,7 +172,7 @@ LONG_RUNS = inuso:mod_ripple:tt,ss_cold,ss_hot,ff_hot:modulator:4: \
   inuso:mod_quiet:tt:modulator:1: \
   inuso_cross:mod_quiet:sf_cold:modulator:1:--at=vin=1.05 \
   inuso:int_step:tt,ss_cold,ss_hot,ff_hot:settle:2: \
-  inuso:pin_source:tt,ss_cold,ss_hot,ff_hot:source:2:--at=vin=1.05+--at=rsrc=10k
+  inuso:pin_source:tt,ss_cold,ss_hot,ff_hot:source:4:--at=vin=0.15,1.05+--at=rsrc=10k
 long-setting: setup gds
 	@mkdir -p doc/results build/long-setting/config
 	@for config in inuso inuso_cross; do \

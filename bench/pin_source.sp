@@ -34,11 +34,12 @@ XQPR qn_r q_r vdd_r vdd_r sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.19 as=
 CQNR qn_r 0 2f
 * the window: decisions 4 to 11 after reset (taken at clocks 8 to 15, the
 * state read in clocks 7 and 15), after two discarded and two more in which
-* the pin settles (tau = rsrc x 1.25 pF). The loose tolerances serve here,
-* since both copies share their error: the share agrees with the accurate
-* setting (make long-setting)
+* the pin settles (tau = rsrc x 1.25 pF). Loose tolerances serve, since both
+* copies share their error (make long-setting), but not with 5 ns steps: at
+* ss_cold and V_in = 0.15 V one 3.6 ns step across p2's fall flipped q in
+* both copies and the loop lost count
 .param idd_to=16
-.param sim_tmax={accurate ? 0.1n : 5n}
+.param sim_tmax={accurate ? 0.1n : 2n}
 .meas tran iin_avg avg i(vin) from={8/fclk} to={16/fclk}
 .meas tran iin_na param='-iin_avg*1e9'
 .tran 1n {16/fclk+190n} 0 {sim_tmax}
