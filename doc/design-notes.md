@@ -198,7 +198,29 @@ settle, and step pairs drifted by 0.1 mV over the first 12 clocks. Fix:
 2/0.5, which reads 4 kΩ at tt and 56 kΩ at ss_cold; vbn is within 0.05 mV
 of its final value from clock 5 on at ss_hot.
 
+**The twins' drivers differed** (inuso_sw; design review R24). The sum
+switch's bootstrap driver took its input from a local NOR and inverter, the
+vcm switch's straight off the p1b bus. Once drawn, a slower bus edge would
+change one twin's gate edge alone and leave the same charge on rp in both
+modes, which mode_diff cannot see and charge_normal can. Fix: the vcm
+switch's driver takes avcm and avcmb from a NOR (its second input held low)
+and an inverter identical to the sum switch's, so both gates see the same
+edges from their own local gates.
+
 ## Benches
+
+**pin_source lost the loop at 5 ns steps** (pin_source, ss_cold, V_in =
+0.15 V, 10 kΩ, loose tolerances). Both copies read a mean effective input
+about 0.7 V high. One solver step of 3.6 ns across p2's fall flipped q in
+both copies while p2d was still high, so the decode grounded the left plates
+with the sum switch still closed and the integrator ran to the rail. The
+same deck at 4e5beb3 failed the same way, and the 0.1 ns accurate run of the
+same case read −0.021 mV. Fix: pin_source runs with 2 ns steps (−0.010 mV
+there, 32 CPU-s a run), and make long-setting checks it at V_in = 0.15 and
+1.05 V at the four corners. mod_quiet and mod_ripple keep 5 ns for their
+counted clocks, which long-setting checks at their own V_in. The model
+deck's 5 ns failure at ss_cold (Model, below) has the same signature; its
+own run was not read for the q edge.
 
 **The integrator starts at a rail** (cal_steps, cal_mc; ss_hot). At the
 operating point the reset switch is open (its boost capacitor is not charged
@@ -535,7 +557,8 @@ sim of the model bench at the four corners, a scratch copy, not
 committed): ss_cold again counted 128 ones (veff_error −286 mV) while the
 other corners counted 48, so the model deck stays at 2 ns although
 mod_ripple's deck counts 48 at ss_cold at 5 ns; the cause of the
-difference between the two decks is not found.
+difference between the two decks is not found. pin_source later failed the
+same way at 5 ns (Benches, above), where a step across p2's fall flipped q.
 
 **The model rows could not see 0.1 mV** (model, every corner, extracted
 core; R21, R25). model_match compares counts of 128, 9.4 mV a count, and
