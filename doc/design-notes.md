@@ -198,6 +198,23 @@ settle, and step pairs drifted by 0.1 mV over the first 12 clocks. Fix:
 2/0.5, which reads 4 kΩ at tt and 56 kΩ at ss_cold; vbn is within 0.05 mV
 of its final value from clock 5 on at ss_hot.
 
+**The input pin through 30 kΩ: not fixed** (inuso_sw; mod_veff, tt,
+V_in 0.6 V, schematic switch network, extracted core). Through 30 kΩ the
+mean effective input reads 1.15 mV below its value through 1 kΩ. When the
+vin switches close on p1d the pin gives up about 13 fC at 0.6 V and 18 fC
+at 1.05 V (tt, scratch deck of the switch network through 1 kΩ), mostly
+the bootstrap's lift of its gate node and bottom
+plate, less the charge that the DAC switches left on the left plates. It
+recovers through R_s × 1.25 pF (37.5 ns) in the 93.5 ns before p1 falls, so
+±0.1 mV needs the net charge within about ±1.5 fC. At 85 C the driver also
+leaks about 5 nA from vin through phase 1 (−0.15 mV through 30 kΩ at ff_hot
+and 1.05 V). Three attempts missed (doc/attempts/input-pin-30k.md): one
+unit of decoupling (−0.150 mV at ff_hot and 1.05 V, and mode_diff up to
++0.098 mV there), the driver's charge from a reservoir (+0.39 mV: the
+switches' own charge then pushes the pin up), and a reservoir with a
+bootstrapped dummy pair on 4 units (+0.114 mV at tt and 1.05 V). inuso_sw
+is unchanged.
+
 ## Benches
 
 **The integrator starts at a rail** (cal_steps, cal_mc; ss_hot). At the
