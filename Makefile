@@ -64,7 +64,7 @@ review-corners: setup gds
 	  echo "exit $$?" >> doc/results/$$b.corners.txt; cat doc/results/$$b.corners.txt; \
 	done
 
-.PHONY: crossings ripple-sweep
+.PHONY: crossings ripple-sweep step-sweep step-split
 
 # Each block's shortest bench at the crossings, printouts and verdicts in doc/results/crossings.txt (failures too)
 CROSS_CONFIG := bench/crossings.toml
@@ -92,6 +92,41 @@ ripple-sweep: setup gds
 	    signoff sim $(CONFIG) mod_ripple --corner $$corner --at ripple_delay=$${run#*:} -j 4 --out build/ripple-sweep/$$corner >> doc/results/ripple_sweep.txt 2>&1; \
 	  echo "exit $$?" >> doc/results/ripple_sweep.txt; \
 	done; cat doc/results/ripple_sweep.txt
+
+# The supply square's share of the mean effective input against its delay after the clk edges
+# (supply_step, V_in = 0.6 V, decisions 8 to 15): tt every 10 ns and every 1 ns around both sampling
+# instants, ss_hot every 20 ns and every 2 ns there, into doc/results/step_sweep.txt
+STEP_TT := 0,10n,20n,30n,40n,44n,45n,46n,47n,48n,49n,50n,51n,52n,53n,54n,55n,56n,60n,70n,80n,90n,100n,110n,120n,130n,140n,144n,145n,146n,147n,148n,149n,150n,151n,152n,153n,154n,155n,156n,160n,170n,180n,190n
+STEP_SS_HOT := 0,20n,40n,44n,46n,48n,50n,52n,54n,56n,60n,80n,100n,120n,140n,144n,146n,148n,150n,152n,154n,156n,160n,180n
+step-sweep: setup gds
+	@mkdir -p doc/results
+	@: > doc/results/step_sweep.txt
+	@for run in tt:$(STEP_TT) ss_hot:$(STEP_SS_HOT); do \
+	  corner=$${run%%:*}; \
+	  /usr/bin/time -f "cpu $$corner: %U s user, %S s system, %e s wall (-j 3)" \
+	    signoff sim $(CONFIG) supply_step --corner $$corner --at ripple_delay=$${run#*:} -j 3 --out build/step-sweep/$$corner >> doc/results/step_sweep.txt 2>&1; \
+	  echo "exit $$?" >> doc/results/step_sweep.txt; \
+	done; cat doc/results/step_sweep.txt
+
+# Which block carries the square into the sampled charge: supply_split at tt, the square 48 ns
+# after the clk edges, with the stepped copy's blocks on the square or the quiet supply, and the
+# core alone with its vcm and vref pins stiff, into doc/results/supply_step_split.txt
+STEP_SPLITS := all: \
+  core:--at=step_bias=0,--at=step_clkgen=0,--at=step_sw=0,--at=step_comp=0 \
+  others:--at=step_core=0 \
+  clkgen:--at=step_bias=0,--at=step_core=0,--at=step_sw=0,--at=step_comp=0 \
+  core-stiff-pins:--at=step_bias=0,--at=step_clkgen=0,--at=step_sw=0,--at=step_comp=0,--at=rcm=1m,--at=rref=1m
+step-split: setup gds
+	@mkdir -p doc/results
+	@: > doc/results/supply_step_split.runs.txt
+	@for run in $(STEP_SPLITS); do \
+	  name=$${run%%:*}; options=$${run#*:}; \
+	  echo "== $$name" >> doc/results/supply_step_split.runs.txt; \
+	  /usr/bin/time -f "cpu $$name: %U s user, %S s system, %e s wall" \
+	    signoff sim $(CONFIG) supply_split --corner tt --at ripple_delay=48n $${options//,/ } \
+	    --out build/step-split/$$name >> doc/results/supply_step_split.runs.txt 2>&1; \
+	  echo "exit $$?" >> doc/results/supply_step_split.runs.txt; \
+	done; cat doc/results/supply_step_split.runs.txt
 
 # The integrator's steps in normal and calibration mode and at codes +15 and
 # -16, at the four corners (about 20 CPU-min a corner), into
