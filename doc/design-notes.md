@@ -202,7 +202,7 @@ of its final value from clock 5 on at ss_hot.
 tt, extracted core). With the 50 mV square's edges 48 ns after the clk
 edges, next to the instant where p2 falls, the mean effective input moved
 by -17.8 mV (supply_step, decisions 8 to 15; -19.1 mV over 128 clocks from
-mod_veff). The split (supply_split, doc/results/supply_step_split.txt) put
+mod_veff), and by -25.2 mV at 47 ns. The split (supply_split, doc/results/supply_step_split.txt) put
 the whole error in the core (-23.1 mV with the core alone on the square,
 +0.14 mV with every other block on it), carried by sum's deviation where p2
 falls; vcm's pin adds about 3 mV through the pair's gate, and the clock
@@ -210,8 +210,8 @@ generator's timing and its vbn filter add under 0.2 mV. Cause: C_c ties vo
 to x1, and the stage-2 pfet's V_SG ties x1 to vdd once the local loop of
 M6 and C_c settles, so vo follows the edge within 1 ns and sum follows vo
 through C_i. Moving C_c onto the split point of a split-length input device
-(current-buffer compensation) cut the figure to -4.65 mV at 48 ns on the
-schematic core, short of the 2 mV target; the attempts are recorded in
+(current-buffer compensation) cut the figure to -2.4 mV at 47 ns and
+-4.65 mV at 48 ns on the schematic core, short of the 2 mV target; the attempts are recorded in
 doc/attempts/supply-step.md, and the amplifier is unchanged.
 
 ## Benches
