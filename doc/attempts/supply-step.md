@@ -21,6 +21,9 @@ not), with the other blocks' schematics, at tt. The reference is the design as i
 
 step_mv in mV, supply_step, tt, delay of the square's edges after the clk edges.
 
+The drawn design at ss_hot (extracted core): -15.62 mV at 52 ns, -8.74 mV at 56 ns, -0.12 mV
+at 60 ns. No attempt was run at ss_hot.
+
 ## Attempt 1: C_c onto the split point of the input device
 
 Change: each input device (48/1) split into two series halves of 48/0.5 (M1 with M1B, M2 with
