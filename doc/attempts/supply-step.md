@@ -71,7 +71,7 @@ mV with 1 pF).
 No attempt met 2 mV, so the amplifier and its layout are unchanged, and the three misses end
 this round. The figures above are at tt only and at a few delays near the p2 instant; ss_hot
 was not run on any candidate. The current-buffer compensation is the direction that removes
-the cause (the worst of the delays run fell from -25.2 to -4.65 mV), and the remainder is x1's lag behind vdd
-through the edge. A kept version needs the pair's fingers drawn as split devices with the
-joint routed to C_c, the core's sign-off, the locked rows on the extracted core and the
-sweep at tt and ss_hot.
+the cause (the worst of the delays run fell from -25.2 to -4.65 mV), and what remains is x1's
+lag behind vdd through the edge. A kept version needs the pair's fingers drawn as split
+devices with the joint routed to C_c, the core's sign-off, the locked rows on the extracted
+core and the sweep at tt and ss_hot.
