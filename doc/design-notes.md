@@ -212,7 +212,9 @@ M6 and C_c settles, so vo follows the edge within 1 ns and sum follows vo
 through C_i. Moving C_c onto the split point of a split-length input device
 (current-buffer compensation) cut the figure to -2.4 mV at 47 ns and
 -4.65 mV at 48 ns on the schematic core, short of the 2 mV target; the attempts are recorded in
-doc/attempts/supply-step.md, and the amplifier is unchanged.
+doc/attempts/supply-step.md, and the amplifier is unchanged. make step-sweep
+puts the drawn design's worst at -25.2 and +27.0 mV at tt and -26.4 and
++25.0 mV at ss_hot, within a few ns before each sampling instant.
 
 ## Benches
 

@@ -21,8 +21,13 @@ not), with the other blocks' schematics, at tt. The reference is the design as i
 
 step_mv in mV, supply_step, tt, delay of the square's edges after the clk edges.
 
-The drawn design at ss_hot (extracted core): -15.62 mV at 52 ns, -8.74 mV at 56 ns, -0.12 mV
-at 60 ns. No attempt was run at ss_hot.
+The drawn design over the whole period (make step-sweep, extracted core,
+doc/results/step_sweep.txt): at tt |step_mv| exceeds 2 mV from 45 to 51 ns and from 144 to 151
+ns, worst -25.17 mV at 47 ns and +27.03 mV at 147 ns, and stays within 1.2 mV elsewhere. At
+ss_hot it exceeds 2 mV from 46 to 56 ns and from 144 to 156 ns, worst -26.36 mV at 54 ns and
++24.99 mV at 154 ns; the sweep's 2 ns grid stops at 56 and 156 ns, where ss_hot's figures are
+still -8.74 and +19.39 mV, and reads -0.12 and +0.08 mV at 60 and 160 ns. No attempt was run
+at ss_hot.
 
 ## Attempt 1: C_c onto the split point of the input device
 
