@@ -224,6 +224,24 @@ switches' own charge then pushes the pin up), and a reservoir with a
 bootstrapped dummy pair on 4 units (+0.114 mV at tt and 1.05 V). inuso_sw
 is unchanged.
 
+**The supply square at the sampling instants** (inuso_amp; supply_step,
+tt, extracted core). With the 50 mV square's edges 48 ns after the clk
+edges, next to the instant where p2 falls, the mean effective input moved
+by -17.8 mV (supply_step, decisions 8 to 15; -19.1 mV over 128 clocks from
+mod_veff), and by -25.2 mV at 47 ns. The split (supply_split, doc/results/supply_step_split.txt) put
+the whole error in the core (-23.1 mV with the core alone on the square,
++0.14 mV with every other block on it), carried by sum's deviation where p2
+falls; vcm's pin adds about 3 mV through the pair's gate, and the clock
+generator's timing and its vbn filter add under 0.2 mV. Cause: C_c ties vo
+to x1, and the stage-2 pfet's V_SG ties x1 to vdd once the local loop of
+M6 and C_c settles, so vo follows the edge within 1 ns and sum follows vo
+through C_i. Moving C_c onto the split point of a split-length input device
+(current-buffer compensation) cut the figure to -2.4 mV at 47 ns and
+-4.65 mV at 48 ns on the schematic core, short of the 2 mV target; the attempts are recorded in
+doc/attempts/supply-step.md, and the amplifier is unchanged. make step-sweep
+puts the drawn design's worst at -25.2 and +27.0 mV at tt and -26.4 and
++25.0 mV at ss_hot, within a few ns before each sampling instant.
+
 ## Benches
 
 **pin_source lost the loop at 5 ns steps** (pin_source, ss_cold, V_in =
