@@ -36,7 +36,7 @@ RSWPR lo_s swap_r 50
 XQNR qn_r q_r 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQPR qn_r q_r vdd_r vdd_r sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.86 ps=1.86
 CQNR qn_r 0 2f
-* the window: decisions 8 to 15 after reset (clocks 12 to 19), as pin_source;
+* the window: decisions 8 to 15 after reset (taken at clocks 12 to 19);
 * the whole run at the tolerances of mod_quiet's settled window
 .param sim_tmax={accurate ? 0.1n : 5n}
 .meas tran ripple_mv param='ripple*1e3'

@@ -19,7 +19,8 @@ line of vector names, then one row of numbers a time point.
             test over 8 decisions from decision 4 after reset. Prints
             veff_ref_mv, veff_mv and source_mv, the second less the first.
     step    the same for supply_step's two copies, the reference on a quiet
-            supply: prints step_mv in place of source_mv.
+            supply, over decisions 8 to 15: prints step_mv in place of
+            source_mv.
     settle  the integrator's step in phase 2: its size is v(vo) as p2
             starts to fall (crosses 90 % of vdd: the held value, before the
             switches' own turn-off kicks vo) less v(vo) when p2 rose (before
@@ -195,6 +196,10 @@ REFERENCE = ("v(clk_r)", "v(rst_r)", "v(q_r)", "v(vcm_r)", "v(xref.vo)", "v(xref
 UNDER_TEST = ("v(clk)", "v(rst_n)", "v(q)", "v(vcm)", "v(xdut.vo)", "v(xdut.p1)")
 
 
+# the first decision of each two-copy deck's window
+WINDOW_FIRST = {"source": 4, "step": 8}
+
+
 def source(table, vdd, first=4, count=WINDOW, k=0.25):
     """pin_source's figures: the mean effective input less V_in of the
     reference copy and of the copy through the source under test, over
@@ -267,7 +272,7 @@ def main(argv=None):
             print(f"ones = {ones(table, args.vdd, args.count, args.discard)}")
             print(f"veff_mv = {mean_input(table, args.vdd, args.discard, args.count) * 1e3:.4f}")
         elif args.what in ("source", "step"):
-            reference, under_test = source(table, args.vdd)
+            reference, under_test = source(table, args.vdd, first=WINDOW_FIRST[args.what])
             print(f"veff_ref_mv = {reference * 1e3:.4f}")
             print(f"veff_mv = {under_test * 1e3:.4f}")
             print(f"{args.what}_mv = {(under_test - reference) * 1e3:.4f}")

@@ -294,6 +294,20 @@ def test_source_window_is_decisions_4_to_11(tmp_path):
         assert (error == pytest.approx(-0.3e-3, abs=1e-9)) is whole
 
 
+def test_step_window_is_decisions_8_to_15(tmp_path):
+    # decision 8 is clock 11's: an offset from clock 11 on moves step's whole
+    # window and only half of source's (decisions 4 to 11)
+    path = pair_table(tmp_path / "m.txt", 0.2, 0.2, clocks=22, late_clock=11)
+    printed = {}
+    for what in ("source", "step"):
+        done = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), what, str(path), "--vdd", "1.8"],
+                              capture_output=True, text=True)
+        assert done.returncode == 0
+        printed[what] = float(done.stdout.split("\n")[2].split("=")[1])
+    assert printed["step"] == pytest.approx(-0.5, abs=1e-4)
+    assert -0.5 + 1e-3 < printed["source"] < -1e-3
+
+
 def test_source_fails_without_the_reference_copy(tmp_path):
     path = loop_table(tmp_path / "m.txt", 0.45, clocks=22)
     with pytest.raises(measure.MeasureError, match="no column v\\(rst_r\\)"):
