@@ -109,18 +109,20 @@ source-sweep: setup gds
 
 # The supply square's share of the mean effective input against its delay after the clk edges
 # (supply_step, V_in = 0.6 V, decisions 8 to 15): tt every 10 ns and every 1 ns around both sampling
-# instants, ss_hot every 20 ns and every 2 ns there, into doc/results/step_sweep.txt
+# instants, ss_hot every 20 ns and every 2 ns there, into doc/results/step_sweep.txt and
+# doc/plots/step_sweep.png
 STEP_TT := 0,10n,20n,30n,40n,44n,45n,46n,47n,48n,49n,50n,51n,52n,53n,54n,55n,56n,60n,70n,80n,90n,100n,110n,120n,130n,140n,144n,145n,146n,147n,148n,149n,150n,151n,152n,153n,154n,155n,156n,160n,170n,180n,190n
-STEP_SS_HOT := 0,20n,40n,44n,46n,48n,50n,52n,54n,56n,60n,80n,100n,120n,140n,144n,146n,148n,150n,152n,154n,156n,160n,180n
+STEP_SS_HOT := 0,20n,40n,44n,46n,48n,50n,52n,54n,56n,57n,58n,60n,80n,100n,120n,140n,144n,146n,148n,150n,152n,154n,156n,157n,158n,160n,180n
 step-sweep: setup gds
 	@mkdir -p doc/results
-	@: > doc/results/step_sweep.txt
+	@echo "Written by make step-sweep: signoff sim supply_step, nominal models, the core extracted." > doc/results/step_sweep.txt
 	@for run in tt:$(STEP_TT) ss_hot:$(STEP_SS_HOT); do \
 	  corner=$${run%%:*}; \
 	  /usr/bin/time -f "cpu $$corner: %U s user, %S s system, %e s wall (-j 3)" \
 	    signoff sim $(CONFIG) supply_step --corner $$corner --at ripple_delay=$${run#*:} -j 3 --out build/step-sweep/$$corner >> doc/results/step_sweep.txt 2>&1; \
 	  echo "exit $$?" >> doc/results/step_sweep.txt; \
 	done; cat doc/results/step_sweep.txt
+	$(PY) scripts/plot_step_sweep.py doc/results/step_sweep.txt doc/plots/step_sweep.png
 
 # Which block carries the square into the sampled charge: supply_split at tt, the square 48 ns
 # after the clk edges, with the stepped copy's blocks on the square or the quiet supply, and the

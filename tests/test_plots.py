@@ -320,3 +320,37 @@ def test_model_points(tmp_path):
             plot_runs.read_model_points(path)
     with pytest.raises(PlotError):
         plot_runs.read_model_points(tmp_path / "none.csv")
+
+
+# THE SUPPLY SQUARE'S SWEEP
+
+import plot_step_sweep  # noqa: E402
+
+
+def sweep_line(corner, delay, step):
+    return f"supply_step {corner} ripple_delay={delay}: ripple_mv=50, veff_ref_mv=0.14, step_mv={step}\n"
+
+
+def test_step_sweep_sorts_delays_in_ns():
+    lines = [sweep_line("tt", "48n", -17.8), sweep_line("tt", "0.0", -0.11), sweep_line("ss_hot", "154n", 25.0),
+             "cpu tt: 9309 s user\n"]
+    assert plot_step_sweep.read(lines) == {"tt": [(0.0, -0.11), (48.0, -17.8)], "ss_hot": [(154.0, 25.0)]}
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([sweep_line("tt", "48n", -17.8), sweep_line("tt", "48n", -1.0)], "two runs"),
+    (["supply_step tt ripple_delay=48n: ngspice: no such vector\n"], "no step_mv"),
+    (["supply_step tt: step_mv=1\n"], "cannot read"),
+    (["exit 0\n"], "no supply_step run"),
+])
+def test_step_sweep_refuses_a_garbled_printout(lines, message):
+    with pytest.raises(plot_step_sweep.SweepError, match=message):
+        plot_step_sweep.read(lines)
+
+
+def test_step_sweep_plot_is_written(tmp_path):
+    printout = tmp_path / "sweep.txt"
+    printout.write_text("".join(sweep_line("tt", f"{d}n", s) for d, s in ((0, -0.1), (47, -25.2), (147, 27.0))))
+    assert plot_step_sweep.main([str(printout), str(tmp_path / "sweep.png")]) == 0
+    assert (tmp_path / "sweep.png").stat().st_size > 0
+    assert plot_step_sweep.main([str(tmp_path / "none.txt"), str(tmp_path / "other.png")]) == 1
