@@ -5,9 +5,10 @@ The architecture was reviewed twice before design work: a first round on
 the plan (R1 to R11), a second on its mismatch, layout and fault plan (R12
 to R17), two cases on the first transistor cut (S1, S2) and one found by
 the logic's bench (S3). A third review of the built design found R18 to
-R22 and, on the architecture's answers, R23 to R28; R20 (the input pin)
-and R27 (cal_mc's probes on a drawn switch network) are not built yet: their
-rows say so, and they stand in signoff/pending. Each row gives
+R22 and, on the architecture's answers, R23 to R28; a fourth, on the
+landing of those repairs and the plan of the conversions, found R29 to
+R33. R27 (cal_mc's probes on a drawn switch network) and R29 to R33 are not
+built yet: their rows say so, and they stand in signoff/pending. Each row gives
 the failing case as the review found it, its severity, the fix, the run that
 covers it and its result. Every figure names its bench, corner and netlist;
 "extracted" means the drawn core (inuso_core) from its layout with the other
@@ -62,9 +63,16 @@ budget fails with margin left elsewhere, low where only a figure moves.
        48 for delays of 0, 25, 75, 100, 125 and 175 ns, but 45 at 50 ns and
        52 at 150 ns, where the edges land 2 ns before p2 and p1 fall (52 ns
        after the clk edges at tt), the sampling instants; at ss_hot 48, 47, 48, 50 for 0,
-       50, 100, 150 ns. A square on the sampling instants is outside the
-       architecture's premise (the SoC switches on the clk edges), but it
-       is recorded as an open item in signoff/pending.
+       50, 100, 150 ns (a run before the core's headroom change). The
+       supply_step sweep that replaced it (``make step-sweep``,
+       doc/results/step_sweep.txt, extracted core, V_in = 0.6 V) reads
+       −0.11 mV with the edges on the clk edges at tt and ss_hot, and more
+       than 2 mV only for delays of 45 to 51 and 144 to 151 ns at tt (worst
+       −25.2 and +27.0 mV) and 46 to 56 and 144 to 156 ns at ss_hot: the
+       10 ns before each sampling instant, a keep-out that the datasheet
+       states. The path is the amplifier's stage-2 pfet with C_c (``make
+       step-split``); three attempts at its compensation missed 2 mV, so
+       it stays open in signoff/pending (inuso-supply-step).
    * - R4
      - The residual budget does not close at ss_hot: 1.36 mV against
        1.2 mV.
@@ -296,11 +304,16 @@ budget fails with margin left elsewhere, low where only a figure moves.
        tt, V_in = 0.6 V): through 30 kΩ and 100 kΩ the mean effective input
        reads 1.2 mV and 8.3 mV low; no bench uses more than 1 kΩ.
      - high
-     - None in this change: the pin's figures, a 10 kΩ row of the
-       project's own and the bootstrap driver's charge belong to the input
-       pin's work, which comes next.
-     - No test or run yet: open in signoff/pending
-       (review-r20-input-pin).
+     - The pin's mean current, capacitance and error against the source
+       stated at every corner in the datasheet; 10 kΩ held as a row of the
+       project's own (source_10k); the driver's charge at 30 kΩ attempted
+       three times (less decoupling, a reservoir, a reservoir with dummy
+       switches), none kept.
+     - mod_veff over 1, 10, 30 and 100 kΩ at V_in = 0.15, 0.6 and 1.05 V
+       at every corner (``make source-sweep``, doc/results/source_sweep.txt,
+       extracted core): SOURCE_SWEEP_SUMMARY. source_10k (pin_source,
+       V_in = 1.05 V, two copies on one time grid) SOURCE_10K_CI: met. 30 kΩ
+       stays open in signoff/pending (inuso-source-30k).
    * - R21
      - model_match cannot see an error that matters (9.4 mV a count); the
        model's mean effective input read 0.20 mV off the transistors' at
@@ -345,7 +358,9 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - charge_normal (whole sign-off, CI clean clone at 694e122; switch
        network from its netlist): +0.026 to +0.198 mV tt, −0.026 to
        +0.104 ss_cold, −0.030 to +0.108 ss_hot, +0.107 to +0.304 ff_hot
-       (within ±0.5 mV): met. The identical gates are not built (signoff/pending).
+       (within ±0.5 mV): met. The vcm switch's driver now takes its
+       input through a NOR and inverter identical to the sum switch's;
+       charge_normal on that netlist: CHARGE_NORMAL_CI.
    * - R25
      - The effective-input rows cannot be met at the 128-clock run's
        setting, which moves V_eff by about 0.15 mV.
@@ -392,6 +407,42 @@ budget fails with margin left elsewhere, low where only a figure moves.
        against 839 and 846, int_step 122 and 133 against 299 and 314; the
        longest single run 238 CPU-s (a model bench corner). The no-growth
        budget is kept (README's table, doc/attempts/cpu-budget.md).
+       With pin_source's row added: CPU_BUDGET_NOTE.
+   * - R29
+     - The clock generator's vbn filter XRF has its gate on vdd: a 50 mV
+       step moves vbn by +1.57 mV at tt, still +0.62 mV 5 ns later; at
+       ss_cold XRF's τ is about 1 µs and no run starts vbnl from 0 V.
+     - medium
+     - The gate on a quiet copy of vdd, or cascoded ramp sources and no
+       filter; a power-up run sets the least rst_n hold.
+     - Not built. The supply split (``make step-split``, tt, square 48 ns
+       after the clk edges, extracted core) shows it is not the path of
+       a step at the sampling instants: the clock generator alone on the
+       square moves the mean effective input by +0.16 mV, against
+       −23.1 mV for the core alone. Open in signoff/pending
+       (review-r29-vbn-filter).
+   * - R30
+     - conv_code could not fail for a late window or a short conversion at
+       0.45 V (q repeats every 8 clocks).
+     - medium
+     - The whole word against the word from the same run's q.
+     - Not built: no decimation filter yet (review-r30-conv-code).
+   * - R31
+     - A DC input does not dither the first-order loop through the sinc²
+       filter (0.29 mV peak-to-peak words near V_REF/2).
+     - low
+     - A printed DC sweep's worst spread in the datasheet.
+     - Not built: no decimation filter yet (review-r31-dc-dither).
+   * - R32
+     - The second-order loop's resolution was overstated by 3 bits.
+     - low
+     - The plan corrected; an offset budget for the second stage.
+     - Not built: no second-order loop yet (review-r32-second-order).
+   * - R33
+     - A code found at −40 C and loaded at 85 C is off by 0.97 mV.
+     - medium
+     - The residual of a code applied at another corner, printed.
+     - Not built: no cal_skip yet (review-r33-stored-code).
 
 Calibration mode against normal mode
 ------------------------------------

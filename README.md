@@ -126,9 +126,9 @@ tail beside it, and M7; C_c's 8 MIM units on the right.*
 128 clocks at 0.45 V of 1.2 V); below, the clocks and phases around one
 decision.* Drawn by `make plot` (scripts/plot_mod_quiet.py).
 
-doc/design_review.rst holds the design review's cases (R1 to R28, S1 to S3;
-R20 and R27 not built yet) with the run behind each; doc/results/ the printouts of the review benches,
-the crossings and the ripple's phase sweep.
+doc/design_review.rst holds the design review's cases (R1 to R33, S1 to S3;
+R27 and R29 to R33 not built yet) with the run behind each; doc/results/ the printouts of the review benches,
+the crossings, the sweeps of the input pin's source and the supply square's delay.
 
 ## Using it
 
@@ -154,6 +154,7 @@ OPEN means that what failed is listed in signoff/pending.
     make signoff                      # the whole sign-off of the modulator
     make review review-corners review-ron   # the design-review benches, into doc/results/
     make crossings ripple-sweep cal-steps cal-mc-setting model-window-setting long-setting   # longer runs, into doc/results/
+    make source-sweep step-sweep step-split   # the input pin through 1 to 100 kohm, the supply square's delay and its path
     make count-curve datasheet-plots model-plots   # the datasheet's runs and plots
     make plot                         # doc/plots/mod_quiet_tt.png
 
@@ -205,7 +206,9 @@ end in SIGNOFF PASS.
   scripts/cal_logic.py and scripts/cal_reset.py.
 - flow/: the ORFS configuration, constraints and the per-corner timing
   script; scripts/cal_flow.py runs the flow in build/flow/ and reads it.
-- scripts/: measure.py (the count of ones and the settling time), cal_mc.py
+- scripts/: measure.py (the count of ones, the mean effective input, the
+  two-copy shares and the settling time), source_table.py and
+  step_split.py (the input pin's and the supply square's tables), cal_mc.py
   (one mismatch sample's calibration), the plots, with tests in tests/.
 - signoff/: the configurations, the locked limits (an exact copy), the
   faults' patches and pending.

@@ -127,6 +127,71 @@ The trim code on trim0..trim4 sets a signed current into the first stage's
 load, which adds c × 0.48 to 0.59 mV to the effective input (trim_table,
 extracted). A positive code raises the count.
 
+## The input pin
+
+vin carries 1.0 pF of MIM to vss inside inuso_sw at all times, and C_s
+(250 fF) joins it while the vin switches are closed, in phase 1 of normal
+mode. Each clock the pin gives up the charge with which the vin switches'
+bootstrap driver lifts its gate node and its capacitor's bottom plate, so
+it draws a mean current from the source even at DC, and it recovers from
+that kick through the source with τ = R_s × 1.25 pF before the sample is
+taken (p1 falling, about 90 ns after the switches close). C_s's own charge
+kick alternates with q and leaves no mean error.
+
+Pin current, mean over 128 counted clocks through 1 kΩ (nA; mod_veff,
+extracted core, make source-sweep, doc/results/source_sweep.txt):
+
+PIN_CURRENT_TABLE
+
+The source's share of the mean effective input is the figure through R_s
+less that through 1 kΩ, at the same corner and V_in (mV; the same runs; the
+circuit's own offset at code 0 is in both):
+
+SOURCE_SHARE_TABLE
+
+Through 10 kΩ the share stays within ±0.1 mV at every corner and V_in
+(row source_10k in CI: pin_source at V_in = 1.05 V, where the pin draws
+the most; SOURCE_10K_ROW). 10 kΩ is the largest source for 0.1 mV of
+error that the design holds. Through 30 kΩ the pin has not recovered from
+the driver's kick by the sampling instant, and three attempts to bring it
+within 0.1 mV (less decoupling, the driver's charge from a reservoir, a
+reservoir with dummy switches) missed (design notes). Through 100 kΩ a
+switch whose bootstrap lifts its gate from vin cannot reach 0.1 mV, since
+that needs a mean current under 1 nA, less than the gate node's own charge
+each clock. A source above 10 kΩ needs a buffer in front of vin. A large
+capacitor at the pin alone trades the kick for the mean current's drop,
+R_s × I (about 3 mV through 30 kΩ).
+
+## Supply steps
+
+The SoC's logic switches on the clk edges, and the phases follow the clk
+edges by D, so a step there has died away by the sampling instants. A
+50 mV square on VDD with 1 ns edges on the clk edges moves the mean
+effective input by −0.11 mV at tt and ss_hot (supply_step, V_in = 0.6 V,
+decisions 8 to 15 against a copy on a quiet supply, extracted core), and
+the count holds 48 ± 2 at every corner (row count, mod_ripple).
+
+A step shortly before a sampling instant is another matter. The amplifier's
+output follows VDD within 1 ns (its stage-2 pfet holds the Miller node to
+VDD and C_c holds vo to that node), the summing node follows vo through
+C_i, and its deviation where p2 falls is sampled as input (make step-split,
+doc/results/supply_step_split.txt). The sweep of the square's delay over
+the clock period (make step-sweep, doc/results/step_sweep.txt) gives:
+
+| Corner | Error above 2 mV for delays after the clk edges of | Worst | Sampling instants after the clk edges | Elsewhere |
+|---|---|---|---|---|
+| tt | 45 to 51 ns, 144 to 151 ns | −25.2 mV at 47 ns, +27.0 mV at 147 ns | 52 and 152 ns | within 1.6 mV |
+| ss_hot | 46 to 56 ns, 144 to 156 ns | −26.4 mV at 54 ns, +25.0 mV at 154 ns | 56 and 156 ns | within 1.8 mV |
+
+Keep supply steps out of the 10 ns before each sampling instant, that is
+from D − 10 ns to D after each clk edge, with D from the Timing table at the
+corner. A step just after an instant does no harm. The architecture's
+target of 2 mV at any delay is not met: three attempts on the amplifier's
+compensation missed it, the best reading −4.65 mV at 48 ns (tt, schematic
+core; design notes), and it stays open in signoff/pending.
+
+![supply_step against the square's delay](plots/step_sweep.png)
+
 ## Calibration
 
 After rst_n rises, inuso_cal sets cal = 1 and searches the code on
