@@ -311,8 +311,12 @@ budget fails with margin left elsewhere, low where only a figure moves.
        switches), none kept.
      - mod_veff over 1, 10, 30 and 100 kΩ at V_in = 0.15, 0.6 and 1.05 V
        at every corner (``make source-sweep``, doc/results/source_sweep.txt,
-       extracted core): SOURCE_SWEEP_SUMMARY. source_10k (pin_source,
-       V_in = 1.05 V, two copies on one time grid) SOURCE_10K_CI: met. 30 kΩ
+       extracted core): the pin draws 68 to 123 nA; the source's share is
+       −0.049 to +0.027 mV through 10 kΩ, −0.24 to −2.11 mV through 30 kΩ
+       and −4.3 to −12.1 mV through 100 kΩ (ss_hot at 0.6 V from a rerun at
+       2 ns after a solver fault at 5 ns, design notes). source_10k (pin_source,
+       V_in = 1.05 V, two copies on one time grid): −0.017 mV tt, −0.030
+       ss_cold, −0.036 ss_hot, −0.038 ff_hot: met. 30 kΩ
        stays open in signoff/pending (inuso-source-30k).
    * - R21
      - model_match cannot see an error that matters (9.4 mV a count); the
@@ -360,7 +364,7 @@ budget fails with margin left elsewhere, low where only a figure moves.
        +0.104 ss_cold, −0.030 to +0.108 ss_hot, +0.107 to +0.304 ff_hot
        (within ±0.5 mV): met. The vcm switch's driver now takes its
        input through a NOR and inverter identical to the sum switch's;
-       charge_normal on that netlist: CHARGE_NORMAL_CI.
+       charge_normal on that netlist: in the README's results table.
    * - R25
      - The effective-input rows cannot be met at the 128-clock run's
        setting, which moves V_eff by about 0.15 mV.
@@ -407,7 +411,6 @@ budget fails with margin left elsewhere, low where only a figure moves.
        against 839 and 846, int_step 122 and 133 against 299 and 314; the
        longest single run 238 CPU-s (a model bench corner). The no-growth
        budget is kept (README's table, doc/attempts/cpu-budget.md).
-       With pin_source's row added: CPU_BUDGET_NOTE.
    * - R29
      - The clock generator's vbn filter XRF has its gate on vdd: a 50 mV
        step moves vbn by +1.57 mV at tt, still +0.62 mV 5 ns later; at

@@ -141,17 +141,41 @@ kick alternates with q and leaves no mean error.
 Pin current, mean over 128 counted clocks through 1 kΩ (nA; mod_veff,
 extracted core, make source-sweep, doc/results/source_sweep.txt):
 
-PIN_CURRENT_TABLE
+| Corner | V_in = 0.15 V | 0.6 V | 1.05 V |
+|---|---|---|---|
+| tt | 77 | 96 | 120 |
+| ss_cold | 68 | 96 | 123 |
+| ss_hot | 76 | 94 | 120 |
+| ff_hot | 77 | 98 | 116 |
 
 The source's share of the mean effective input is the figure through R_s
 less that through 1 kΩ, at the same corner and V_in (mV; the same runs; the
 circuit's own offset at code 0 is in both):
 
-SOURCE_SHARE_TABLE
+| Corner | V_in (V) | 10 kΩ | 30 kΩ | 100 kΩ |
+|---|---|---|---|---|
+| tt | 0.15 | −0.012 | −0.779 | −5.457 |
+| tt | 0.6 | −0.015 | −1.197 | −7.693 |
+| tt | 1.05 | −0.021 | −1.587 | −10.948 |
+| ss_cold | 0.15 | −0.026 | −1.047 | −5.657 |
+| ss_cold | 0.6 | −0.038 | −1.558 | −8.380 |
+| ss_cold | 1.05 | −0.049 | −2.112 | −12.118 |
+| ss_hot | 0.15 | −0.028 | −1.192 | −5.839 |
+| ss_hot | 0.6 | −0.032 | −1.541 | −8.154 |
+| ss_hot | 1.05 | −0.042 | −1.960 | −11.745 |
+| ff_hot | 0.15 | +0.027 | −0.238 | −4.263 |
+| ff_hot | 0.6 | −0.025 | −0.844 | −7.014 |
+| ff_hot | 1.05 | −0.045 | −1.201 | −9.085 |
+
+ss_hot at 0.6 V is from the same four runs at 2 ns steps, since the sweep's
+1 kΩ run there lost one integrator step to a solver fault at 5 ns (design
+notes). Through 30 kΩ and more the share scatters by about 0.1 mV with the
+q pattern's rare slips over 128 clocks.
 
 Through 10 kΩ the share stays within ±0.1 mV at every corner and V_in
 (row source_10k in CI: pin_source at V_in = 1.05 V, where the pin draws
-the most; SOURCE_10K_ROW). 10 kΩ is the largest source for 0.1 mV of
+the most; −0.017 mV at tt, −0.030 at ss_cold, −0.036 at ss_hot and −0.038
+at ff_hot). 10 kΩ is the largest source for 0.1 mV of
 error that the design holds. Through 30 kΩ the pin has not recovered from
 the driver's kick by the sampling instant, and three attempts to bring it
 within 0.1 mV (less decoupling, the driver's charge from a reservoir, a

@@ -255,7 +255,17 @@ there, 32 CPU-s a run), and make long-setting checks it at V_in = 0.15 and
 1.05 V at the four corners. mod_quiet and mod_ripple keep 5 ns for their
 counted clocks, which long-setting checks at their own V_in. The model
 deck's 5 ns failure at ss_cold (Model, below) has the same signature; its
-own run was not read for the q edge.
+own run was not read for the q edge. The tight tolerances do not remove it
+at 5 ns: in make source-sweep (mod_veff, 5 ns, reltol 3e-4, chgtol 1e-15)
+the run at ss_hot, V_in = 0.6 V, 1 kΩ took one step of +0.29 V (k·V_REF) in
+place of −0.15 V in clock 94 of 128, with q falling at the end of phase 2
+and rising again while p1 was high, when the flip-flop's slave is closed,
+and read +9.22 mV. The same run at 2 ns read +0.084 mV with every step
+right. A check of each clock's step against k(V_in − V_REF·q) over all 48
+runs of the sweep found no other step off by more than 0.1 V (through
+100 kΩ the steps after each rare q are off by 22 to 32 mV, the pin's own
+recovery). The sweep's ss_hot, 0.6 V figures come
+from the four sources rerun at 2 ns (datasheet).
 
 **The integrator starts at a rail** (cal_steps, cal_mc; ss_hot). At the
 operating point the reset switch is open (its boost capacitor is not charged
