@@ -364,7 +364,10 @@ budget fails with margin left elsewhere, low where only a figure moves.
        +0.104 ss_cold, −0.030 to +0.108 ss_hot, +0.107 to +0.304 ff_hot
        (within ±0.5 mV): met. The vcm switch's driver now takes its
        input through a NOR and inverter identical to the sum switch's;
-       charge_normal on that netlist: in the README's results table.
+       charge_normal on that netlist
+       (whole sign-off, CI clean clone at 7fe6953): −0.027 to +0.170 mV tt,
+       −0.081 to +0.102 ss_cold, −0.076 to +0.103 ss_hot, +0.019 to +0.260
+       ff_hot: met.
    * - R25
      - The effective-input rows cannot be met at the 128-clock run's
        setting, which moves V_eff by about 0.15 mV.
@@ -410,7 +413,11 @@ budget fails with margin left elsewhere, low where only a figure moves.
        bench 895 and 856 against 1325 and 1364, mod_ripple 571 and 570
        against 839 and 846, int_step 122 and 133 against 299 and 314; the
        longest single run 238 CPU-s (a model bench corner). The no-growth
-       budget is kept (README's table, doc/attempts/cpu-budget.md).
+       budget is kept (README's table, doc/attempts/cpu-budget.md). The
+       row source_10k since adds pin_source's 285 CPU-s (CI clean clone at
+       7fe6953: 7305 CPU-s, against 7457 for 4e5beb3 on the same later
+       day), not yet paid for by a cheaper setting: open in signoff/pending
+       (inuso-cpu-budget).
    * - R29
      - The clock generator's vbn filter XRF has its gate on vdd: a 50 mV
        step moves vbn by +1.57 mV at tt, still +0.62 mV 5 ns later; at

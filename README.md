@@ -50,7 +50,7 @@ the SoC's logic makes on the clk edges.
 
 ## Results
 
-From `signoff run signoff/inuso.toml` in CI's clean-clone run at 694e122
+From `signoff run signoff/inuso.toml` in CI's clean-clone run at 7fe6953
 (doc/results/signoff_inuso.table.md):
 inuso_core extracted from its layout, the other blocks from their netlists
 (signoff's table calls such a row "on the schematic", since those blocks have
@@ -62,22 +62,23 @@ fixed-seed samples at each corner.
 |---|---|---|---|---|---|---|
 | count_typ: ones in 128 clocks, V_in = 0.45 V, trim 0, quiet supply | 48 ± 2 at tt | 48 | – | – | – | mod_quiet |
 | count: the same with a 50 mV square on VDD, edges on the clk edges | 48 ± 2 | 48 | 48 | 48 | 48 | mod_ripple |
-| veff (printed): mean effective input less V_in over an 8-clock window after the counted clocks, with the square (tt: also quiet) | – | +0.029 (quiet +0.163) | −0.173 | −0.023 | +0.229 | mod_ripple, mod_quiet |
-| idd: supply current | ≤ 500 µA at tt | 195.7 µA | – | – | – | mod_quiet |
+| veff (printed): mean effective input less V_in over an 8-clock window after the counted clocks, with the square (tt: also quiet) | – | +0.017 (quiet +0.139) | −0.181 | −0.029 | +0.141 | mod_ripple, mod_quiet |
+| idd: supply current | ≤ 500 µA at tt | 195.9 µA | – | – | – | mod_quiet |
 | gain: amplifier DC gain | ≥ 62 dB | 80.7 | 77.5 | 78.2 | 81.2 | amp_gain |
 | pm: phase margin, phase-2 load | ≥ 55° | 73.7 | 66.7 | 87.0 | 87.9 | amp_loop |
 | psrr: from VDD, worst of DC to 1 kHz | ≥ 50 dB | 93.1 | 68.5 | 93.1 | 96.9 | amp_psrr |
-| settle: 0.3 V step to 0.1 %, worst of both directions | ≤ 80 ns | 27.8 | 32.8 | 34.4 | 27.9 | int_step |
-| residual: offset after calibration, worst of 40 | ≤ 1.2 mV | 0.259 | 0.274 | 0.343 | 0.362 | cal_mc |
-| residual, signed: range of 40 | – | −0.259 to +0.239 | −0.195 to +0.274 | −0.343 to +0.245 | −0.362 to +0.188 | cal_mc |
-| offset_before (stretch, printed): worst \|offset\| of 40 | – | 2.53 | 2.47 | 2.45 | 2.76 | cal_mc |
+| settle: 0.3 V step to 0.1 %, worst of both directions | ≤ 80 ns | 27.8 | 32.8 | 34.4 | 28.0 | int_step |
+| residual: offset after calibration, worst of 40 | ≤ 1.2 mV | 0.272 | 0.280 | 0.335 | 0.341 | cal_mc |
+| residual, signed: range of 40 | – | −0.272 to +0.254 | −0.178 to +0.280 | −0.335 to +0.261 | −0.341 to +0.210 | cal_mc |
+| offset_before (stretch, printed): worst \|offset\| of 40 | – | 2.54 | 2.50 | 2.47 | 2.73 | cal_mc |
 | trim_sign (own row): integrator's trim step, +15 against 0, least of 40 | ≥ +0.25 mV per code | +0.540 | +0.474 | +0.594 | +0.594 | cal_mc |
-| mode_diff (own row): calibration less normal mode, range of 40 | within ±0.1 mV | +0.012 to +0.034 | +0.004 to +0.024 | +0.028 to +0.046 | +0.024 to +0.078 | cal_mc |
-| charge_normal (own row): normal-mode charge term, range of 40 | within ±0.5 mV | +0.026 to +0.198 | −0.026 to +0.104 | −0.030 to +0.108 | +0.107 to +0.304 | cal_mc |
+| mode_diff (own row): calibration less normal mode, range of 40 | within ±0.1 mV | +0.014 to +0.032 | +0.008 to +0.026 | +0.022 to +0.040 | +0.022 to +0.070 | cal_mc |
+| charge_normal (own row): normal-mode charge term, range of 40 | within ±0.5 mV | −0.027 to +0.170 | −0.081 to +0.102 | −0.076 to +0.103 | +0.019 to +0.260 | cal_mc |
 | model_match: model count against the transistor count, 128 clocks at 0.45 V | ≤ 1 | 0 | 0 | 0 | 0 | model |
-| veff_error (own row): model less transistors, mean effective input over an 8-clock settled window, normal mode | within ±0.1 mV | +0.000 | −0.005 | −0.002 | −0.001 | model |
-| cal_veff_error (own row): the same in calibration mode | within ±0.1 mV | −0.000 | −0.003 | +0.000 | +0.001 | model |
-| sndr (stretch): the linear model's SNR at −6 dBFS in an ideal 1 kHz band (no decimation filter), its 1/f part unbounded below; noise an estimate | ≥ 78 dB | 84.9 | 86.5 | 84.2 | 83.2 | model |
+| veff_error (own row): model less transistors, mean effective input over an 8-clock settled window, normal mode | within ±0.1 mV | −0.000 | −0.006 | −0.004 | +0.005 | model |
+| source_10k (own row): the source's share of the mean effective input through 10 kΩ less through 1 kΩ, V_in = 1.05 V | within ±0.1 mV | −0.017 | −0.030 | −0.036 | −0.038 | pin_source |
+| cal_veff_error (own row): the same in calibration mode | within ±0.1 mV | −0.007 | −0.003 | +0.001 | +0.002 | model |
+| sndr (stretch): the linear model's SNR at −6 dBFS in an ideal 1 kHz band (no decimation filter), its 1/f part unbounded below; noise an estimate | ≥ 78 dB | 85.0 | 86.6 | 84.0 | 83.2 | model |
 | cal_clocks: rst_n's release to done, worst case of the logic bench | ≤ 25,000 | 20,503 (no corner) | | | | cal_logic |
 | cal_bench: failed checks of the logic bench around the model | 0 | 0 of 26 cases (no corner) | | | | cal_logic |
 | cal_reset: unknown output bits after reset, RTL and synthesised netlist | 0 | 0 (no corner) | | | | cal_reset |
@@ -89,8 +90,8 @@ model figure on each sample's transistor-measured trim table, capacitors and
 normal- and calibration-mode steps, read after one settling clock at a
 setting held within 0.03 mV of a long accurate run of the same sample at
 every corner (doc/results/cal_mc_setting.txt). The half count centres the
-residual: its mean is −0.06 to +0.06 mV at each corner. The trim step on
-the loop (trim_sign's figure) reaches 0.608 mV at ss_hot and 0.610 mV at
+residual: its mean is −0.08 to +0.07 mV at each corner. The trim step on
+the loop (trim_sign's figure) reaches 0.608 mV at ss_hot and 0.611 mV at
 ff_hot, above the 0.6 mV at 85 C that the architecture's Blocks table gives
 the trim DAC (signoff/pending); the residual budget carries 0.61. The
 model bench's calibration-mode transistor run is 16 clocks long, for its
@@ -161,31 +162,36 @@ OPEN means that what failed is listed in signoff/pending.
 CI (.ci/run) installs what it uses, runs `make test`, draws the core, runs
 `signoff run` on each configuration in signoff/ side by side (printing each
 bench's time) and prints signoff/pending. In a clean clone with an empty
-HOME at 694e122 it took 15.5 and 15.4 min on the 8 threads (two runs). The
-architecture's CPU budget (R28) is no growth in the signoff runs' CPU from
-df817ed on the same machine; it is kept:
+HOME at 7fe6953 it took 17.5 min on the 8 threads, and signoff/inuso.toml,
+signoff/inuso_core.toml and signoff/inuso_cross.toml ended in SIGNOFF PASS.
+The architecture's CPU budget (R28) is no growth in the signoff runs' CPU
+from df817ed on the same machine. Two earlier clean-clone runs each of
+df817ed and 694e122, and one each of 4e5beb3 (which differs from 694e122 in
+a comment) and 7fe6953 on a later day:
 
-| Signoff runs, CPU-s (clean clone, 8 threads, two runs each) | df817ed | 694e122 |
-|---|---|---|
-| all, from the shell's `times` | 6981, 6748 | 6452, 6457 |
-| cal_mc, 160 runs (a run) | 3954, 3676 (24.7, 23.0) | 4370, 4405 (27.3, 27.5) |
-| model bench, 4 corners | 1325, 1364 | 895, 856 |
-| mod_ripple, 4 runs | 839, 846 | 571, 570 |
-| mod_quiet, tt | 235, 233 | 125, 142 |
-| mod_quiet, crossing | 224, 220 | 187, 189 |
-| int_step, 4 runs | 299, 314 | 122, 133 |
-| comp_margin, crossing | 87, 89 | 68, 54 |
-| cal_flow | 102, 104 | 96, 95 |
+| Signoff runs, CPU-s (clean clone, 8 threads) | df817ed | 694e122 | 4e5beb3, later day | 7fe6953, later day |
+|---|---|---|---|---|
+| all, from the shell's `times` | 6981, 6748 | 6452, 6457 | 7457 | 7305 |
+| cal_mc, 160 runs (a run) | 3954, 3676 (24.7, 23.0) | 4370, 4405 (27.3, 27.5) | 5124 (32.0) | 4852 (30.3) |
+| model bench, 4 corners | 1325, 1364 | 895, 856 | 1020 | 1017 |
+| mod_ripple, 4 runs | 839, 846 | 571, 570 | 615 | 580 |
+| pin_source, 4 runs | – | – | – | 285 |
+| mod_quiet, tt | 235, 233 | 125, 142 | 147 | 127 |
+| mod_quiet, crossing | 224, 220 | 187, 189 | 206 | 188 |
+| int_step, 4 runs | 299, 314 | 122, 133 | 143 | 132 |
+| comp_margin, crossing | 87, 89 | 68, 54 | 62 | 60 |
+| cal_flow | 102, 104 | 96, 95 | 116 | 106 |
 
 Deck benches are timed from each run log's birth to its last write (one
 ngspice thread a run); cal_mc, the model bench and cal_flow print their own
-CPU. The longest single run is a corner of the model bench (238 CPU-s). One run at
-e952613, which lacked only KLU in int_step and comp_margin, read 7134 CPU-s:
-this machine's runs of one commit spread by up to 10 %. The settings behind
-the figures and their checks against accurate runs: doc/attempts/cpu-budget.md,
-make cal-mc-setting, model-window-setting and long-setting (doc/results/).
-signoff/inuso.toml, signoff/inuso_core.toml and signoff/inuso_cross.toml
-end in SIGNOFF PASS.
+CPU. The longest single run is a corner of the model bench (274 CPU-s at
+7fe6953). The machine ran about 15 % slower on the later day, and runs of
+one commit spread by up to 10 %. pin_source's row (source_10k) adds
+285 CPU-s, about 4 %, which no cheaper setting pays for yet: on the same
+day 7fe6953 read 2 % below 4e5beb3 only because cal_mc's runs were faster,
+so the budget is open in signoff/pending. The settings behind the figures
+and their checks against accurate runs: doc/attempts/cpu-budget.md, make
+cal-mc-setting, model-window-setting and long-setting (doc/results/).
 
 ## Layout of the sources
 

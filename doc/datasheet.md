@@ -273,30 +273,31 @@ doc/results/model_window_setting.txt).
 ## Results
 
 From the whole `signoff run signoff/inuso.toml` in CI's clean-clone run at
-694e122, recorded in doc/results/signoff_inuso.table.md. Mismatch rows give the worst of 40
+7fe6953, recorded in doc/results/signoff_inuso.table.md. Mismatch rows give the worst of 40
 fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
 | count_typ: ones in 128 clocks, V_in = 0.45 V, trim 0, quiet supply | 48 ± 2 at tt | 48 | | | | extracted | mod_quiet |
 | count: the same with a 50 mV square on VDD, edges on the clk edges | 48 ± 2 | 48 | 48 | 48 | 48 | extracted | mod_ripple |
-| veff: mean effective input less V_in over an 8-clock window after the counted clocks, with the square (tt: also quiet) (mV) | printed | +0.029 (quiet +0.163) | −0.173 | −0.023 | +0.229 | extracted | mod_ripple, mod_quiet |
-| idd: supply current (µA) | ≤ 500 at tt | 195.7 | | | | extracted | mod_quiet |
+| veff: mean effective input less V_in over an 8-clock window after the counted clocks, with the square (tt: also quiet) (mV) | printed | +0.017 (quiet +0.139) | −0.181 | −0.029 | +0.141 | extracted | mod_ripple, mod_quiet |
+| idd: supply current (µA) | ≤ 500 at tt | 195.9 | | | | extracted | mod_quiet |
 | gain: amplifier DC gain (dB) | ≥ 62 | 80.7 | 77.5 | 78.2 | 81.2 | extracted | amp_gain |
 | pm: phase margin, phase-2 load (°) | ≥ 55 | 73.7 | 66.7 | 87.0 | 87.9 | extracted | amp_loop |
 | psrr: from VDD, worst of DC to 1 kHz (dB) | ≥ 50 | 93.1 | 68.5 | 93.1 | 96.9 | extracted | amp_psrr |
-| settle: 0.3 V step to 0.1 %, worst of both directions (ns) | ≤ 80 | 27.8 | 32.8 | 34.4 | 27.9 | extracted | int_step |
-| residual: offset after calibration, worst of 40 (mV) | ≤ 1.2 | 0.259 | 0.274 | 0.343 | 0.362 | model | cal_mc |
-| residual, signed: range of 40 (mV) | printed | −0.259 to +0.239 | −0.195 to +0.274 | −0.343 to +0.245 | −0.362 to +0.188 | model | cal_mc |
-| offset_before (stretch): worst \|offset\| of 40 at code 0 (mV) | printed | 2.53 | 2.47 | 2.45 | 2.76 | extracted | cal_mc |
+| settle: 0.3 V step to 0.1 %, worst of both directions (ns) | ≤ 80 | 27.8 | 32.8 | 34.4 | 28.0 | extracted | int_step |
+| residual: offset after calibration, worst of 40 (mV) | ≤ 1.2 | 0.272 | 0.280 | 0.335 | 0.341 | model | cal_mc |
+| residual, signed: range of 40 (mV) | printed | −0.272 to +0.254 | −0.178 to +0.280 | −0.335 to +0.261 | −0.341 to +0.210 | model | cal_mc |
+| offset_before (stretch): worst \|offset\| of 40 at code 0 (mV) | printed | 2.54 | 2.50 | 2.47 | 2.73 | extracted | cal_mc |
 | trim_sign: integrator's trim step, +15 against 0, least of 40 (mV a code) | ≥ +0.25 | +0.540 | +0.474 | +0.594 | +0.594 | extracted | cal_mc |
-| trim step on the loop, greatest of 40 (mV a code) | printed; the Blocks table's 0.6 at 85 C | 0.555 | 0.491 | 0.608 | 0.610 | extracted | cal_mc |
-| mode_diff: calibration less normal mode, range of 40 (mV) | within ±0.1 | +0.012 to +0.034 | +0.004 to +0.024 | +0.028 to +0.046 | +0.024 to +0.078 | extracted | cal_mc |
-| charge_normal: normal-mode charge term, range of 40 (mV) | within ±0.5 | +0.026 to +0.198 | −0.026 to +0.104 | −0.030 to +0.108 | +0.107 to +0.304 | extracted | cal_mc |
+| trim step on the loop, greatest of 40 (mV a code) | printed; the Blocks table's 0.6 at 85 C | 0.556 | 0.491 | 0.608 | 0.611 | extracted | cal_mc |
+| mode_diff: calibration less normal mode, range of 40 (mV) | within ±0.1 | +0.014 to +0.032 | +0.008 to +0.026 | +0.022 to +0.040 | +0.022 to +0.070 | extracted | cal_mc |
+| charge_normal: normal-mode charge term, range of 40 (mV) | within ±0.5 | −0.027 to +0.170 | −0.081 to +0.102 | −0.076 to +0.103 | +0.019 to +0.260 | extracted | cal_mc |
 | model_match: model count against the transistor count, 128 clocks at 0.45 V | ≤ 1 count | 0 | 0 | 0 | 0 | model against extracted | model |
-| veff_error: model less transistors, mean effective input over an 8-clock settled window, normal mode at 0.45 V (mV) | within ±0.1 | +0.000 | −0.005 | −0.002 | −0.001 | model against extracted | model |
-| cal_veff_error: the same in calibration mode (mV) | within ±0.1 | −0.000 | −0.003 | +0.000 | +0.001 | model against extracted | model |
-| sndr (stretch): the linear model's SNR at −6 dBFS in an ideal 1 kHz band, its 1/f part unbounded below; noise an estimate (dB) | ≥ 78 | 84.9 | 86.5 | 84.2 | 83.2 | model | model |
+| veff_error: model less transistors, mean effective input over an 8-clock settled window, normal mode at 0.45 V (mV) | within ±0.1 | −0.000 | −0.006 | −0.004 | +0.005 | model against extracted | model |
+| source_10k: the source's share of the mean effective input through 10 kΩ less through 1 kΩ, V_in = 1.05 V (mV) | within ±0.1 | −0.017 | −0.030 | −0.036 | −0.038 | extracted | pin_source |
+| cal_veff_error: the same in calibration mode (mV) | within ±0.1 | −0.007 | −0.003 | +0.001 | +0.002 | model against extracted | model |
+| sndr (stretch): the linear model's SNR at −6 dBFS in an ideal 1 kHz band, its 1/f part unbounded below; noise an estimate (dB) | ≥ 78 | 85.0 | 86.6 | 84.0 | 83.2 | model | model |
 | cal_clocks: rst_n's release to done, worst case | ≤ 25,000 | 20,503 (no corner) | | | | RTL around the model | cal_logic |
 | cal_bench: failed checks of the logic bench, 26 cases | 0 | 0 (no corner) | | | | RTL around the model | cal_logic |
 | cal_reset: unknown output bits after reset | 0 | 0 (no corner) | | | | RTL and its Yosys netlist | cal_reset |

@@ -80,10 +80,28 @@ more than at 5 ns.
 
 ## Result
 
-The budget is kept at 694e122: both its runs (6452 and 6457 CPU-s) cost
+At 694e122 the budget was kept: both its runs (6452 and 6457 CPU-s) cost
 less than both of df817ed's (6981 and 6748), 4 % below the cheaper one.
 e952613's single run read 7134, 2 % above df817ed's dearer run. By bench,
 cal_mc still costs more a run than at df817ed (27.3 and 27.5 CPU-s against
 24.7 and 23.0: the settled pairs, R19), and the model bench (−35 %),
 mod_ripple (−32 %), mod_quiet (−43 %), int_step (−58 %) and comp_margin
 pay for it. The crossing's mod_quiet saves 15 %.
+
+## The input pin's row
+
+The row source_10k added pin_source at four corners: two copies of the
+modulator for 16 clocks at 2 ns steps and loose tolerances (5 ns lost the
+loop at ss_cold, V_in = 0.15 V), within 0.012 mV of the accurate run at
+every corner (make long-setting). It costs 285 CPU-s in CI's clean clone at
+7fe6953 with eight runs side by side, against 31 to 45 s a run with four
+side by side (make long-setting).
+
+On a later day, one clean-clone run each: 7305 CPU-s at 7fe6953 and 7457 at
+4e5beb3, which lacks the row and the twins' local gates. That machine ran
+about 15 % slower than on the day of the table above (cal_mc 30.3 and
+32.0 CPU-s a run). Four cal_mc samples at tt and ff_hot, run side by side
+from both commits, cost 30.4 to 33.5 CPU-s a run on both, so the twins'
+gates cost nothing there. The addition is therefore 285 CPU-s, about 4 %,
+and is not paid for by a cheaper setting; the total read lower only by the
+spread between runs. The budget stays open in signoff/pending.
