@@ -18,7 +18,10 @@ by cal_mc (40 samples at each corner) on the loop equation of model/loop.py,
 and the model bench compares that model with the transistors at every
 corner. The calibration logic (rtl/inuso_cal.sv) is checked around the
 model in Icarus (cal_logic, cal_reset) and goes through the kit's stock
-OpenROAD flow (cal_flow). The datasheet is [doc/datasheet.md](doc/datasheet.md).
+OpenROAD flow (cal_flow). The input pin is measured through sources of 1 to
+100 kΩ (10 kΩ held within 0.1 mV as a row), and supply steps over the whole
+clock period, each from the mean effective input. The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
