@@ -49,7 +49,6 @@ CWP2DB p2db vss 10f
 XDUT vin vref vcm ibias clk rst_n cal swap trim0 trim1 trim2 trim3 trim4 q vdd vddq 0 inuso_mod_split
 + sb={step_bias} sc={step_clkgen} ss={step_sw} sa={step_core} sp={step_comp}
 RSUP vsup vdd 1
-VSUPQ vsupq 0 {vdd}
 RSUPQ vsupq vddq 1
 IB vsup ibias {ibias}
 VIN vin_s 0 {vin}
@@ -76,26 +75,8 @@ CQN qn 0 2f
 .csparam win_reltol={accurate ? 1e-4 : 3e-4}
 .csparam win_chgtol={accurate ? 1e-16 : 1e-15}
 
-* the quiet reference copy, as supply_step's
-XREF vin_r vref_r vcm_r ibias_r clk_r rst_r cal_r swap_r t0_r t1_r t2_r t3_r t4_r q_r vdd_r 0 inuso_mod
-RSUPR vsupq vdd_r 1
-IBR vsupq ibias_r {ibias}
-VINR vin_rs 0 {vin}
-RINR vin_rs vin_r 1k
-RREFR vref_s vref_r 100
-RCMR vcm_s vcm_r 1k
-RCLKR clk_s clk_r 50
-RT0R lo_s t0_r 50
-RT1R lo_s t1_r 50
-RT2R lo_s t2_r 50
-RT3R lo_s t3_r 50
-RT4R lo_s t4_r 50
-RRSTR rst_s rst_r 50
-RCALR lo_s cal_r 50
-RSWPR lo_s swap_r 50
-XQNR qn_r q_r 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XQPR qn_r q_r vdd_r vdd_r sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.86 ps=1.86
-CQNR qn_r 0 2f
+* the quiet reference copy
+.include mod_reference.inc
 .param sim_tmax={accurate ? 0.1n : 5n}
 .tran 1n {20/fclk+190n} 0 {sim_tmax}
 .save v(clk) v(rst_n) v(q) v(vcm) v(vin) v(vref) v(vdd) v(xdut.vo) v(xdut.sum) v(xdut.vbn) v(xdut.p1) v(xdut.p2) v(xdut.p1d) v(xdut.p2d) v(clk_r) v(rst_r) v(q_r) v(vcm_r) v(vin_r) v(vref_r) v(xref.vo) v(xref.sum) v(xref.vbn) v(xref.p1) v(xref.p2) v(xref.p1d) v(xref.p2d) v(vin_s) v(vref_s)
