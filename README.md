@@ -192,7 +192,10 @@ CPU. The longest single run is a corner of the model bench (274 CPU-s at
 one commit spread by up to 10 %. pin_source's row (source_10k) adds
 285 CPU-s, about 4 %, which no cheaper setting pays for yet: on the same
 day 7fe6953 read 2 % below 4e5beb3 only because cal_mc's runs were faster,
-so the budget is open in signoff/pending. The settings behind the figures
+so the budget is open in signoff/pending. A second clean-clone run the
+same day, at 818b0ec (the reference copy moved into one include), read
+7468 CPU-s (cal_mc 4958, model 957, mod_ripple 720, pin_source 242) in
+18.0 min, SIGNOFF PASS. The settings behind the figures
 and their checks against accurate runs: doc/attempts/cpu-budget.md, make
 cal-mc-setting, model-window-setting and long-setting (doc/results/).
 
