@@ -68,9 +68,11 @@ budget fails with margin left elsewhere, low where only a figure moves.
        doc/results/step_sweep.txt, extracted core, V_in = 0.6 V) reads
        −0.11 mV with the edges on the clk edges at tt and ss_hot, and more
        than 2 mV only for delays of 45 to 51 and 144 to 151 ns at tt (worst
-       −25.2 and +27.0 mV) and 46 to 56 and 144 to 156 ns at ss_hot: the
-       10 ns before each sampling instant, a keep-out that the datasheet
-       states. The path is the amplifier's stage-2 pfet with C_c (``make
+       −25.2 and +27.0 mV) and 46 to 56 and 144 to 156 ns at ss_hot,
+       from 8.0 ns (tt) and 12.3 ns (ss_hot) before each sampling instant.
+       The datasheet's keep-out is S − 20 ns to S + 2 ns after each clk
+       edge, with S the delay from a clk edge to the sampling instant.
+       The path is the amplifier's stage-2 pfet with C_c (``make
        step-split``); three attempts at its compensation missed 2 mV, so
        it stays open in signoff/pending (inuso-supply-step).
    * - R4

@@ -46,7 +46,7 @@ clock period, each from the mean effective input. The datasheet is
 ```
 
 Each integrator step is (C_s/C_i)(V_in − V_REF·q) with C_s/C_i = 1/4; q = 1
-when vo is above vcm. The clock generator delays both clk edges by D (45 to
+when vo is above vcm. The clock generator delays both clk edges by D (49 to
 74 ns over the corners, clk_timing, schematic) so that every sampling instant
 sits in the quiet middle of a clk half-period, away from the supply steps that
 the SoC's logic makes on the clk edges.

@@ -188,12 +188,13 @@ R_s × I (about 3 mV through 30 kΩ).
 
 ## Supply steps
 
-The SoC's logic switches on the clk edges, and the phases follow the clk
-edges by D, so a step there has died away by the sampling instants. A
-50 mV square on VDD with 1 ns edges on the clk edges moves the mean
-effective input by −0.11 mV at tt and ss_hot (supply_step, V_in = 0.6 V,
-decisions 8 to 15 against a copy on a quiet supply, extracted core), and
-the count holds 48 ± 2 at every corner (row count, mod_ripple).
+The SoC's logic switches on the clk edges, and the sampling instants follow
+each clk edge by S, 45.1 to 67.3 ns over the corners (Timing table), so a
+step there has died away by then. A 50 mV square on VDD with 1 ns edges on
+the clk edges moves the mean effective input by −0.11 mV at tt and ss_hot
+(supply_step, V_in = 0.6 V, decisions 8 to 15 against a copy on a quiet
+supply, extracted core), and the count holds 48 ± 2 at every corner (row
+count, mod_ripple).
 
 A step shortly before a sampling instant is another matter. The amplifier's
 output follows VDD within 1 ns (its stage-2 pfet holds the Miller node to
@@ -207,10 +208,26 @@ the clock period (make step-sweep, doc/results/step_sweep.txt) gives:
 | tt | 45 to 51 ns, 144 to 151 ns | −25.2 mV at 47 ns, +27.0 mV at 147 ns | 52 and 152 ns | within 1.6 mV |
 | ss_hot | 46 to 56 ns, 144 to 156 ns | −26.4 mV at 54 ns, +25.0 mV at 154 ns | 56 and 156 ns | within 1.8 mV |
 
-Keep supply steps out of the 10 ns before each sampling instant, that is
-from D − 10 ns to D after each clk edge, with D from the Timing table at the
-corner. A step just after an instant does no harm. The architecture's
-target of 2 mV at any delay is not met: three attempts on the amplifier's
+Keep supply steps out of the window from S − 20 ns to S + 2 ns after each
+clk edge. S is the Timing table's clk falling to p1 falling, and p2 falls
+within 0.3 ns of the same delay after the rising edge (the table's D and
+high times):
+
+| Corner | S (ns) | Keep-out after each clk edge (ns) |
+|---|---|---|
+| tt | 52.0 | 32.0 to 54.0 |
+| ss_cold | 67.3 | 47.3 to 69.3 |
+| ss_hot | 56.3 | 36.3 to 58.3 |
+| ff_hot | 45.1 | 25.1 to 47.1 |
+
+The earliest points of the sweep above 2 mV lie 8.0 ns (tt) and 12.3 ns
+(ss_hot) before an instant. At ss_hot it still reads 1.25 mV 16.3 ns before
+an instant and 1.80 mV 0.7 ns after one (140 and 157 ns). Every delay that
+it ran outside the window reads within 0.14 mV. Away from the instants its
+points lie 10 ns apart at tt and 20 ns apart at ss_hot, so the window's
+early edge is resolved no finer than that. ss_cold and ff_hot were not
+swept, and their windows are placed by S alone. The architecture's target
+of 2 mV at any delay is not met: three attempts on the amplifier's
 compensation missed it, the best reading −4.65 mV at 48 ns (tt, schematic
 core; design notes), and it stays open in signoff/pending.
 

@@ -88,7 +88,7 @@ ss_cold). The ramp's detector was slow to trip, and D reached the edge of
 the 40 to 80 ns window. Fix: the buffered detector closes a finish nfet
 that snaps the ramp to ground, and the ramp MIM is 9.0 × 9.0 µm; D = 44.5
 to 73.5 ns over the corners, 56.6 ns at tt (with the switched ramp sources of
-the time; 45.1 to 74.2 ns with the steered ones, clk_timing).
+the time; 49.2 to 74.2 ns with the steered ones, clk_timing).
 
 **Boost V_GS of 1.34 V** (inuso_sw; sw_ron). A small boost capacitor gave
 the bootstrapped switches only 1.34 V of V_GS against the 125 fF plates
@@ -715,10 +715,11 @@ the database's DRC marker category, which must exist.
 
 **The reset clock ended with a step** (inuso_sw with the logic's reset
 timing). inuso_cal releases mod_rst_n just after the rising clk edge that
-ends the reset clock. The phases lag clk by D, so that edge comes D (45 to
-74 ns) before the reset clock's phase 2 ends. inuso_sw gated the sum switch
-with rst_n directly, so the switch closed for the rest of that phase 2 and
-the integrator took a whole q = 0 step. In mod_quiet's bench at tt (16
+ends the reset clock. p2 falls 45 to 67 ns after that edge (D and p2's high
+time in the datasheet's Timing table), so the edge comes before the reset
+clock's phase 2 ends. inuso_sw gated the sum switch with rst_n directly, so
+the switch closed for the rest of that phase 2 and the integrator took a
+whole q = 0 step. In mod_quiet's bench at tt (16
 clocks, extracted core, maxstep 5 ns) vo − vcm read +113.5 mV late in
 phase 1 of the first clock after reset, k·V_in for V_in = 0.45 V. The model
 and the reference SAR take no step in the reset clock, and the SAR's
