@@ -7,8 +7,9 @@ to R17), two cases on the first transistor cut (S1, S2) and one found by
 the logic's bench (S3). A third review of the built design found R18 to
 R22 and, on the architecture's answers, R23 to R28; a fourth, on the
 landing of those repairs and the plan of the conversions, found R29 to
-R33. R27 (cal_mc's probes on a drawn switch network) and R29 to R33 are not
-built yet: their rows say so, and they stand in signoff/pending. Each row gives
+R33, and a check of the datasheet against the step sweep found R34. R27
+(cal_mc's probes on a drawn switch network) and R29 to R33 are not built
+yet: their rows say so, and they stand in signoff/pending. Each row gives
 the failing case as the review found it, its severity, the fix, the run that
 covers it and its result. Every figure names its bench, corner and netlist;
 "extracted" means the drawn core (inuso_core) from its layout with the other
@@ -70,8 +71,7 @@ budget fails with margin left elsewhere, low where only a figure moves.
        than 2 mV only for delays of 45 to 51 and 144 to 151 ns at tt (worst
        −25.2 and +27.0 mV) and 46 to 56 and 144 to 156 ns at ss_hot,
        from 8.0 ns (tt) and 12.3 ns (ss_hot) before each sampling instant.
-       The datasheet's keep-out is S − 20 ns to S + 2 ns after each clk
-       edge, with S the delay from a clk edge to the sampling instant.
+       The datasheet's keep-out (Supply steps) covers them (R34).
        The path is the amplifier's stage-2 pfet with C_c (``make
        step-split``); three attempts at its compensation missed 2 mV, so
        it stays open in signoff/pending (inuso-supply-step).
@@ -278,7 +278,7 @@ budget fails with margin left elsewhere, low where only a figure moves.
        model on transistor-measured samples, extracted core; CI clean
        clone at 694e122): −0.259 to +0.239 mV tt, −0.195 to +0.274
        ss_cold, −0.343 to +0.245 ss_hot, −0.362 to +0.188 ff_hot; worst
-       |residual| 0.362 mV (≤ 1.2 mV), mean −0.06 to +0.06 mV at each
+       \|residual\| 0.362 mV (≤ 1.2 mV), mean −0.06 to +0.06 mV at each
        corner.
    * - R19
      - cal_mc reads its step pairs in the first clocks after reset, before
@@ -455,6 +455,13 @@ budget fails with margin left elsewhere, low where only a figure moves.
      - medium
      - The residual of a code applied at another corner, printed.
      - Not built: no cal_skip yet (review-r33-stored-code).
+   * - R34
+     - The supply-step keep-out sat at D, 4 to 8 ns after the sampling
+       instants.
+     - medium
+     - Placed by S, S − 20 ns to S + 2 ns.
+     - ``make step-sweep`` (tt, ss_hot, extracted): every point outside
+       reads within 0.14 mV.
 
 Calibration mode against normal mode
 ------------------------------------

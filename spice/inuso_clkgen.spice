@@ -74,8 +74,8 @@ XAF ra yab fa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.5
 XAG fa ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ramp capacitor: 9.0 x 9.0 um (about 170 fF) sets D with the 5 uA copy and
 * the detector's trip point (about 0.72 V at tt); with the logic after it,
-* D = 57.0 ns at tt, 49.2 to 74.2 ns over the corners, and the phase ends
-* 52.0 ns after the clk edge at tt (simulated, clk_timing)
+* D = 57.0 ns at tt, 49.2 to 74.2 ns over the corners, and p1 falls 52.0 ns
+* after the falling clk edge at tt (simulated, clk_timing)
 XCA ra vss sky130_fd_pr__cap_mim_m3_1 w=9.0 l=9.0
 * detector: long and narrow, so its crowbar current while the ramp passes is
 * a few uA; Wp = 3 Wn raises its threshold towards vdd/2 (0.72 V at tt)

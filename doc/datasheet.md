@@ -213,12 +213,12 @@ clk edge. S is the Timing table's clk falling to p1 falling, and p2 falls
 within 0.3 ns of the same delay after the rising edge (the table's D and
 high times):
 
-| Corner | S (ns) | Keep-out after each clk edge (ns) |
-|---|---|---|
-| tt | 52.0 | 32.0 to 54.0 |
-| ss_cold | 67.3 | 47.3 to 69.3 |
-| ss_hot | 56.3 | 36.3 to 58.3 |
-| ff_hot | 45.1 | 25.1 to 47.1 |
+| Corner | Keep-out after each clk edge (ns) |
+|---|---|
+| tt | 32.0 to 54.0 |
+| ss_cold | 47.3 to 69.3 |
+| ss_hot | 36.3 to 58.3 |
+| ff_hot | 25.1 to 47.1 |
 
 The earliest points of the sweep above 2 mV lie 8.0 ns (tt) and 12.3 ns
 (ss_hot) before an instant. At ss_hot it still reads 1.25 mV 16.3 ns before
